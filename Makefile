@@ -1,0 +1,52 @@
+# ==============================================================================
+# Makefile  build, block benches and tests of huia-doubler
+# ==============================================================================
+
+PDK_ROOT ?= /opt/pdk
+PDK      ?= ihp-sg13g2
+KIT      := $(PDK_ROOT)/ihp-sg13g2
+ROOT     := $(abspath .)
+RUN      ?= build/blocks
+IVERILOG ?= iverilog
+
+.PHONY: all rtl block test unit signoff clean
+
+all: rtl
+
+# ------------------------------------------------------------------------------
+# Sequencer for d_cosim (Icarus VPI image)
+# ------------------------------------------------------------------------------
+rtl: build/rtl/huia_sequencer.vvp
+
+build/rtl/huia_sequencer.vvp: rtl/huia_sequencer.sv rtl/huia_sequencer_cosim.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s huia_sequencer_cosim -o $@ $^
+
+# ------------------------------------------------------------------------------
+# One block bench by hand:  make block B=benches/blocks/vco.sp RUN=build/w1
+# ------------------------------------------------------------------------------
+$(RUN)/.spiceinit:
+	mkdir -p $(RUN)
+	sed -e 's|\$$PDK_ROOT/\$$PDK|$(KIT)|g' -e 's|\$$PDK_ROOT|$(PDK_ROOT)|g' $(KIT)/libs.tech/ngspice/.spiceinit > $@
+	echo 'set num_threads=1' >> $@
+	echo "setcs sourcepath = ( \$$sourcepath $(ROOT) )" >> $@
+
+block: $(RUN)/.spiceinit
+	cd $(RUN) && ngspice -b $(ROOT)/$(B) 2>&1 | tee $(notdir $(basename $(B))).log
+
+# ------------------------------------------------------------------------------
+# Tests: unit tests, then the whole sign-off
+# ------------------------------------------------------------------------------
+test: rtl unit signoff
+
+unit:
+	python3 -m pytest -q tests
+
+signoff: rtl
+	signoff lock
+	signoff run signoff/mpvd.toml 2>&1 | tee build/signoff.log
+	@echo "---- signoff/pending ----"; cat signoff/pending
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+clean:
+	rm -rf build

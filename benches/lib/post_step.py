@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# post_step.py  figures of the load-step and line-step benches
+# ==============================================================================
+
+import argparse
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+DRIFT_LIMIT_V = 0.010
+
+
+def clock_level(columns):
+    return 0.5 * (np.max(columns["clk"]) + np.min(columns["clk"]))
+
+
+def averaged(columns):
+    edges = measure.rising_edges(columns["time"], columns["clk"], clock_level(columns))
+    return measure.packet_average(columns["time"], columns["vout"], edges)
+
+
+def final_value(path, window):
+    """Packet-averaged output of the settled run over its last window, with its drift."""
+    columns = measure.read_wrdata(path, ["vout", "clk"])
+    centres, means = averaged(columns)
+    stop = centres[-1]
+    start = stop - window
+    inside = centres >= start
+    if np.count_nonzero(inside) < 6:
+        raise MeasureError(f"{path}: too few packets in the last {window:.3g} s")
+    change = measure.drift(centres, means, start, stop)
+    if abs(change) > DRIFT_LIMIT_V:
+        raise MeasureError(f"{path}: settled run still drifts by {change * 1e3:.1f} mV")
+    return float(np.mean(means[inside])), change, columns
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("kind", choices=["load", "line"])
+    parser.add_argument("--directory", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--step", type=float, default=1e-6)
+    parser.add_argument("--window", type=float, default=1e-6)
+    parser.add_argument("--band", type=float, default=0.030)
+    parser.add_argument("--band-share", type=float, default=None)
+    arguments = parser.parse_args(argv)
+    directory = pathlib.Path(arguments.directory)
+
+    try:
+        final, change, settled = final_value(directory / "settled.txt", arguments.window)
+        step = measure.read_wrdata(directory / "step.txt", ["vout", "clk"])
+        centres, means = averaged(step)
+        band = arguments.band if arguments.band_share is None else arguments.band_share * final
+        record_after = float(step["time"][-1] - arguments.step)
+        print(f"info: final value {final:.4f} V from the settled run, drift {change * 1e3:.2f} mV")
+        try:
+            settle = measure.settle_time(centres, means, arguments.step, final, band)
+        except MeasureError as error:
+            print(f"info: {error}; settle_us is the record length after the step, a lower bound")
+            settle = record_after
+
+        if arguments.kind == "load":
+            before_mask = centres < arguments.step
+            if not np.any(before_mask):
+                raise MeasureError("no packet before the step")
+            before = float(means[before_mask][-1])
+            droop = measure.droop(step["time"], step["vout"], arguments.step, before)
+            tail = settled["time"][-1]
+            ripple = measure.ripple(settled["time"], settled["vout"], tail - arguments.window, tail)
+            held = measure.window_mean(step["time"], step["vout"], step["time"][-1] - arguments.window, step["time"][-1])
+            print(measure.figure("droop_mv", droop * 1e3))
+            print(measure.figure("settle_us", settle * 1e6))
+            print(measure.figure("ripple_mv", ripple * 1e3))
+            print(measure.figure("vout_1ma_v", held))
+        else:
+            print(measure.figure("settle_us", settle * 1e6))
+    except MeasureError as error:
+        print(f"error: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

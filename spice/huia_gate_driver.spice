@@ -1,0 +1,62 @@
+* ==============================================================================
+* huia_gate_driver.spice  tapered switch gate drivers
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Low-side driver, vdd domain
+* ------------------------------------------------------------------------------
+* Two long-channel stages pad the delay to that of the level shifter and
+* high-side driver at vhi = 2.5 to 3.3 V, then three inverters tapered by four.
+* wn and wp size the last stage.
+
+.subckt huia_gate_driver_lv in out vdd gnd wn=2u wp=6u
+
+* delay pad
+XND1 d1  in  gnd gnd sg13_lv_nmos w=0.3u l=1u
+XPD1 d1  in  vdd vdd sg13_lv_pmos w=0.6u l=1u
+XND2 d2  d1  gnd gnd sg13_lv_nmos w=0.3u l=1u
+XPD2 d2  d1  vdd vdd sg13_lv_pmos w=0.6u l=1u
+
+* taper
+XN1 n1  d2  gnd gnd sg13_lv_nmos w={max(wn/16,0.15u)} l=0.13u
+XP1 n1  d2  vdd vdd sg13_lv_pmos w={max(wp/16,0.15u)} l=0.13u
+
+XN2 n2  n1  gnd gnd sg13_lv_nmos w={max(wn/4,0.15u)}  l=0.13u
+XP2 n2  n1  vdd vdd sg13_lv_pmos w={max(wp/4,0.15u)}  l=0.13u
+
+XN3 out n2  gnd gnd sg13_lv_nmos w={wn} l=0.13u ng={max(1,floor(wn/2u))}
+XP3 out n2  vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={max(1,floor(wp/2u))}
+
+.ends huia_gate_driver_lv
+
+* ------------------------------------------------------------------------------
+* High-side drivers, vhi domain
+* ------------------------------------------------------------------------------
+* Fed from a level-shifter output whose falling edge opens the switch. The last
+* stage pulls down to its own rail low, which is gnd for most switches and vin
+* for S8. Lengths are the 3.3 V rated ones because every node swings to vhi.
+
+* inverting, three stages tapered by four
+.subckt huia_gate_driver_hv in out vhi gnd low wn=4u wp=12u
+
+XN1 n1  in  gnd gnd sg13_hv_nmos w={max(wn/16,0.3u)} l=0.6u
+XP1 n1  in  vhi vhi sg13_hv_pmos w={max(wp/16,0.3u)} l=0.5u
+
+XN2 n2  n1  gnd gnd sg13_hv_nmos w={max(wn/4,0.3u)}  l=0.6u
+XP2 n2  n1  vhi vhi sg13_hv_pmos w={max(wp/4,0.3u)}  l=0.5u
+
+XN3 out n2  low gnd sg13_hv_nmos w={wn} l=0.6u ng={max(1,floor(wn/4u))}
+XP3 out n2  vhi vhi sg13_hv_pmos w={wp} l=0.5u ng={max(1,floor(wp/4u))}
+
+.ends huia_gate_driver_hv
+
+* non-inverting, two stages tapered by five
+.subckt huia_gate_driver_hv2 in out vhi gnd low wn=4u wp=12u
+
+XN1 n1  in  gnd gnd sg13_hv_nmos w={max(wn/5,0.3u)} l=0.6u
+XP1 n1  in  vhi vhi sg13_hv_pmos w={max(wp/5,0.3u)} l=0.5u
+
+XN2 out n1  low gnd sg13_hv_nmos w={wn} l=0.6u ng={max(1,floor(wn/4u))}
+XP2 out n1  vhi vhi sg13_hv_pmos w={wp} l=0.5u ng={max(1,floor(wp/4u))}
+
+.ends huia_gate_driver_hv2

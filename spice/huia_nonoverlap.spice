@@ -1,0 +1,100 @@
+* ==============================================================================
+* huia_nonoverlap.spice  non-overlapping phases with dead time
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* RC delay
+* ------------------------------------------------------------------------------
+* rppd and MIM set most of the dead time, so it moves little with supply.
+
+.subckt huia_delay_rc in out vdd gnd
+
+XN1 r1  in  gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XP1 r1  in  vdd vdd sg13_lv_pmos w=1u   l=0.13u
+
+* 20 kOhm into 58 fF
+XR  r1  r2  gnd rppd w=0.5u l=38.5u
+XC  r2  gnd cap_cmim w=6.22u l=6.22u
+
+XN2 out r2  gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XP2 out r2  vdd vdd sg13_lv_pmos w=1u   l=0.13u
+
+.ends huia_delay_rc
+
+* ------------------------------------------------------------------------------
+* Non-overlap generator
+* ------------------------------------------------------------------------------
+* A opens only after B's delayed copy has fallen and S3's gate is back at vhi,
+* so S3 can never overlap A even when a low vhi slows its driver.
+
+.subckt huia_nonoverlap pa pb pc pd en s3gate a an b c cn d vdd gnd
+
+* input complements
+XNI1 pan pa  gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XPI1 pan pa  vdd vdd sg13_lv_pmos w=1u   l=0.13u
+XNI2 pbn pb  gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XPI2 pbn pb  vdd vdd sg13_lv_pmos w=1u   l=0.13u
+XNI3 enn en  gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XPI3 enn en  vdd vdd sg13_lv_pmos w=1u   l=0.13u
+
+* S3 on, sensed from its vhi-domain gate. The strong pull-down keeps the
+* threshold low, so S3 reads as open even while vhi is still near vin.
+XNS  s3on s3gate gnd gnd sg13_hv_nmos w=2u   l=0.6u
+XPS  s3on s3gate vdd vdd sg13_hv_pmos w=0.5u l=1u
+
+* A = pa and not (B delayed or S3 on or en low)
+XNA1 ar  pan  gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XNA2 ar  bfd  gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XNA3 ar  s3on gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XNA4 ar  enn  gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XPA1 pa1 pan  vdd vdd sg13_lv_pmos w=2u   l=0.13u
+XPA2 pa2 bfd  pa1 vdd sg13_lv_pmos w=2u   l=0.13u
+XPA3 pa3 s3on pa2 vdd sg13_lv_pmos w=2u   l=0.13u
+XPA4 ar  enn  pa3 vdd sg13_lv_pmos w=2u   l=0.13u
+
+* B = pb and not (A delayed or en low)
+XNB1 br  pbn  gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XNB2 br  afd  gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XNB3 br  enn  gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XPB1 pb1 pbn  vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+XPB2 pb2 afd  pb1 vdd sg13_lv_pmos w=1.5u l=0.13u
+XPB3 br  enn  pb2 vdd sg13_lv_pmos w=1.5u l=0.13u
+
+* dead-time delays
+XDA  ar  afd vdd gnd huia_delay_rc
+XDB  br  bfd vdd gnd huia_delay_rc
+
+* C and D gated by B, so both sit inside it
+XNC1 cn  pc  nc1 gnd sg13_lv_nmos w=1u   l=0.13u
+XNC2 nc1 br  gnd gnd sg13_lv_nmos w=1u   l=0.13u
+XPC1 cn  pc  vdd vdd sg13_lv_pmos w=1u   l=0.13u
+XPC2 cn  br  vdd vdd sg13_lv_pmos w=1u   l=0.13u
+XND1 dn  pd  nd1 gnd sg13_lv_nmos w=1u   l=0.13u
+XND2 nd1 br  gnd gnd sg13_lv_nmos w=1u   l=0.13u
+XPD1 dn  pd  vdd vdd sg13_lv_pmos w=1u   l=0.13u
+XPD2 dn  br  vdd vdd sg13_lv_pmos w=1u   l=0.13u
+
+* output buffers
+XNO1 an  ar  gnd gnd sg13_lv_nmos w=1u   l=0.13u
+XPO1 an  ar  vdd vdd sg13_lv_pmos w=2u   l=0.13u
+XNO2 a   an  gnd gnd sg13_lv_nmos w=1u   l=0.13u
+XPO2 a   an  vdd vdd sg13_lv_pmos w=2u   l=0.13u
+XNO3 bn  br  gnd gnd sg13_lv_nmos w=1u   l=0.13u
+XPO3 bn  br  vdd vdd sg13_lv_pmos w=2u   l=0.13u
+XNO4 b   bn  gnd gnd sg13_lv_nmos w=1u   l=0.13u
+XPO4 b   bn  vdd vdd sg13_lv_pmos w=2u   l=0.13u
+XNO5 c   cn  gnd gnd sg13_lv_nmos w=1u   l=0.13u
+XPO5 c   cn  vdd vdd sg13_lv_pmos w=2u   l=0.13u
+XNO6 d   dn  gnd gnd sg13_lv_nmos w=1u   l=0.13u
+XPO6 d   dn  vdd vdd sg13_lv_pmos w=2u   l=0.13u
+
+* wire loads, estimate
+CWA  a   gnd 20f
+CWAN an  gnd 20f
+CWB  b   gnd 20f
+CWC  c   gnd 20f
+CWCN cn  gnd 20f
+CWD  d   gnd 20f
+CWS  s3on gnd 5f
+
+.ends huia_nonoverlap

@@ -1,0 +1,8 @@
+# ==============================================================================
+# conftest.py  import path of the bench library
+# ==============================================================================
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches" / "lib"))
