@@ -17,7 +17,7 @@ Vensrc   ensrc 0 {vdd}
 .save v(vout) v(vin) i(vrect) i(vctl) v(xdut.clk)
 
 .control
-tran 0.2n 3u
+tran 2n 3u
 meas tran pin   avg par('-v(vin)*i(vrect)')                       from=1u to=3u
 meas tran pout  avg par('v(vout)*1m*min(1, max(0, v(vout)/0.3))') from=1u to=3u
 meas tran ictl  avg i(vctl)                                       from=1u to=3u

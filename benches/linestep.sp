@@ -25,13 +25,13 @@ Vensrc   ensrc 0 pwl(0 {vin_start} 1u {vin_start} 2u 1.0)
 
 .control
 set wr_singlescale
-tran 0.2n 3u
+tran 2n 3u
 wrdata settled.txt v(vout) v(xdut.clk)
 rusage time
 
 alterparam vin_start=1.3
 reset
-tran 0.2n 7u
+tran 2n 7u
 wrdata step.txt v(vout) v(xdut.clk)
 rusage time
 .endc

@@ -24,14 +24,14 @@ Vensrc   ensrc 0 {vdd}
 
 .control
 set wr_singlescale
-tran 0.2n 3u
+tran 2n 3u
 wrdata settled.txt v(vout) v(xdut.clk)
 rusage time
 
 alterparam iload_start=0.1
 alterparam ic_vctrl=0.40
 reset
-tran 0.2n 8u
+tran 2n 8u
 wrdata step.txt v(vout) v(xdut.clk)
 rusage time
 .endc

@@ -17,7 +17,7 @@ Vensrc   ensrc 0 {vdd}
 .save v(vout) i(vctl)
 
 .control
-tran 0.2n 3u
+tran 2n 3u
 meas tran ictl avg i(vctl) from=1u to=3u
 meas tran vout_avg avg v(vout) from=1u to=3u
 let controller_ua = ictl * 1e6

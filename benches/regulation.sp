@@ -17,7 +17,7 @@ Vensrc   ensrc 0 {vdd}
 .save v(vout) v(xdut.clk) v(xdut.vctrl) i(vctl) v(xdut.flag)
 
 .control
-tran 0.2n 3u
+tran 2n 3u
 meas tran vout_v avg v(vout) from=1.5u to=3u
 meas tran vctrl_end find v(xdut.vctrl) at=3u
 rusage time

@@ -20,7 +20,7 @@ Vensrc   ensrc 0 pwl(0 0 1n {vdd})
 
 .control
 set wr_singlescale
-tran 0.2n 12u uic
+tran 2n 12u uic
 meas tran vout_v avg v(vout) from=11u to=12u
 wrdata startup.txt v(vout) v(xdut.flag) v(xdut.vctrl)
 rusage time

@@ -33,7 +33,7 @@ Vset   iset  0 1
 Vensrc ensrc 0 pwl(0 0 1n {vdd})
 .ic v(xdut.vcop)=0.1 v(xdut.vcon)=0
 """,
-        tran="tran 0.2n 12u uic",
+        tran="tran 2n 12u uic",
     ),
     "reenable": dict(
         settled=True,
@@ -43,7 +43,7 @@ Vrect  vrect 0 {vdd}
 Vset   iset  0 0.1
 Vensrc ensrc 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 2.5u 0 2.501u {vdd})
 """,
-        tran="tran 0.2n 9u",
+        tran="tran 2n 9u",
     ),
     "unload": dict(
         settled=True,
@@ -53,7 +53,7 @@ Vrect  vrect 0 {vdd}
 Vset   iset  0 pwl(0 1 1u 1 1.01u 0.1)
 Vensrc ensrc 0 {vdd}
 """,
-        tran="tran 0.2n 8u",
+        tran="tran 2n 8u",
     ),
 }
 

@@ -13,7 +13,7 @@ Xnov pa pb pc pd en g3 a an b c cn d vdd gnd huia_nonoverlap
 Xd1  b   g1  vdd gnd huia_gate_driver_lv wn=3.5u wp=10.5u
 Xd4  an  g4  vdd gnd huia_gate_driver_lv wn=2.2u wp=6.6u
 Xd2  an  a2  vdd gnd huia_gate_driver_lv wn=1u   wp=3u
-Xd6  cn  c6  vdd gnd huia_gate_driver_lv wn=0.5u wp=1.5u
+Xd6n cn  c6n vdd gnd huia_gate_driver_lv wn=0.5u wp=1.5u
 
 * ------------------------------------------------------------------------------
 * High-side paths
@@ -37,12 +37,12 @@ CWBH bh  gnd 10f
 CWCH ch  gnd 10f
 CWDH dh  gnd 10f
 CWA2 a2  gnd 30f
-CWC6 c6  gnd 30f
+CWC6 c6n gnd 20f
 
 * ------------------------------------------------------------------------------
 * Power stage
 * ------------------------------------------------------------------------------
 
-Xps  vin vdd vout vhi gnd g1 a2 g3 g4 g5 c6 g7 g8 flag huia_power_stage
+Xps  vin vdd vout vhi gnd g1 a2 g3 g4 g5 c6n ch g7 g8 flag huia_power_stage
 
 .ends huia_core

@@ -2,7 +2,7 @@
 * huia_power_stage.spice  MPVD switches, flying capacitors and vhi selector
 * ==============================================================================
 
-.subckt huia_power_stage vin vdd vout vhi gnd g1 a2 g3 g4 g5 c6 g7 g8 flag
+.subckt huia_power_stage vin vdd vout vhi gnd g1 a2 g3 g4 g5 c6n c6h g7 g8 flag
 
 * ------------------------------------------------------------------------------
 * Stage 1 switches
@@ -70,10 +70,16 @@ XRS  g2  x1b gnd  rhigh w=0.5u l=61u
 * ------------------------------------------------------------------------------
 * S6 driver in the C2 domain
 * ------------------------------------------------------------------------------
-* The gate swings x2b to x2t. The pull-up sees up to vout from gate to source.
+* The gate swings x2b to x2t. The pull-down is cascoded from vin and driven
+* from vdd (c6n), so it is off whenever x2b is low outside T2. The pull-up's
+* gate drive bottoms out at x2b rather than gnd, so it sees at most the C2
+* voltage while x2t rides above vout in T4.
 
-XN6  g6  c6  x2b  gnd  sg13_hv_nmos w=16u l=0.6u ng=4
-XP6  g6  c6  x2t  x2t  sg13_hv_pmos w=16u l=0.5u ng=4
+Xd6P c6h c6p vhi  gnd  x2b huia_gate_driver_hv2 wn=2u wp=4u
+
+XN6A g6  vin n6   gnd  sg13_hv_nmos w=24u l=0.6u ng=4
+XN6B n6  c6n x2b  gnd  sg13_hv_nmos w=24u l=0.6u ng=4
+XP6  g6  c6p x2t  x2t  sg13_hv_pmos w=16u l=0.5u ng=4
 
 * Start-up: holds S6's gate at x2b while C2 is empty, about 3 uA from C2
 XRS6 g6  x2b gnd  rhigh w=0.5u l=92u
@@ -82,8 +88,8 @@ XRS6 g6  x2b gnd  rhigh w=0.5u l=92u
 * vhi selector
 * ------------------------------------------------------------------------------
 * Until the flag rises, vhi is topped up from x1t in every B state through
-* MC1 and MC2, so it sits near 2 vin and the upper switches can open while
-* vout is still low. MA only lifts vhi to vin minus a threshold before the
+* MC1 and MC2, so it stays well above vin and the upper switches can open
+* while vout is still low. MA only lifts vhi to vin minus a threshold before the
 * first B state. Once the flag is high, MB ties vhi to vout and MC2 opens, so
 * vout can't leak back into x1t. MB's well is on vhi to block vhi from
 * discharging into the empty output.
@@ -115,6 +121,7 @@ CWG5  g5  gnd 0.1p
 CWG6  g6  gnd 0.1p
 CWG7  g7  gnd 0.1p
 CWG8  g8  gnd 0.1p
+CWC6  c6p gnd 20f
 CWHI  vhi gnd 0.2p
 
 .ends huia_power_stage

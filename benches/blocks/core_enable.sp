@@ -66,7 +66,7 @@ Xcore vin vdd vout vhi 0 pa pb pc pd en flag huia_core
 .control
 save v(vout) v(vin) v(vhi) v(flag) v(xcore.g1) v(xcore.xps.g2) v(xcore.g3) v(xcore.g4) v(xcore.g5) v(xcore.xps.g6) v(xcore.g7) v(xcore.g8)
 + v(xcore.xps.x1b) v(xcore.xps.x1t) v(xcore.xps.v1) v(xcore.xps.x2b) v(xcore.xps.x2t)
-+ v(xcore.a2) v(xcore.c6) v(xcore.xps.fhb) v(xcore.xps.mc)
++ v(xcore.a2) v(xcore.c6n) v(xcore.xps.c6p) v(xcore.xps.n6) v(xcore.xps.fhb) v(xcore.xps.mc)
 let tstop = 2.4e-6
 let tlast = tstop - 0.32e-6
 tran 1n $&tstop
@@ -155,16 +155,23 @@ meas tran vhiend avg v(vhi) from=$&tlast to=$&tstop
   let pab = (pa+pb+abs(pa-pb))/2
   let pcd = (pc+pd+abs(pc-pd))/2
   let pcpk = vecmax((pab+pcd+abs(pab-pcd))/2)
-  let pa = abs(v(xcore.c6)-v(xcore.xps.x2b))
-  let pb = abs(v(xcore.c6)-v(xcore.xps.g6))
-  let pc = abs(v(xcore.c6)-0)
-  let pd = abs(v(xcore.xps.g6)-v(xcore.xps.x2b))
+  let pa = abs(v(vin)-v(xcore.xps.n6))
+  let pb = abs(v(vin)-v(xcore.xps.g6))
+  let pc = abs(v(vin)-0)
+  let pd = abs(v(xcore.xps.g6)-v(xcore.xps.n6))
   let pab = (pa+pb+abs(pa-pb))/2
   let pcd = (pc+pd+abs(pc-pd))/2
   let n6pk = vecmax((pab+pcd+abs(pab-pcd))/2)
-  let pa = abs(v(xcore.c6)-v(xcore.xps.x2t))
-  let pb = abs(v(xcore.c6)-v(xcore.xps.g6))
-  let pc = abs(v(xcore.c6)-v(xcore.xps.x2t))
+  let pa = abs(v(xcore.c6n)-v(xcore.xps.x2b))
+  let pb = abs(v(xcore.c6n)-v(xcore.xps.n6))
+  let pc = abs(v(xcore.c6n)-0)
+  let pd = abs(v(xcore.xps.n6)-v(xcore.xps.x2b))
+  let pab = (pa+pb+abs(pa-pb))/2
+  let pcd = (pc+pd+abs(pc-pd))/2
+  let n6bpk = vecmax((pab+pcd+abs(pab-pcd))/2)
+  let pa = abs(v(xcore.xps.c6p)-v(xcore.xps.x2t))
+  let pb = abs(v(xcore.xps.c6p)-v(xcore.xps.g6))
+  let pc = abs(v(xcore.xps.c6p)-v(xcore.xps.x2t))
   let pd = abs(v(xcore.xps.g6)-v(xcore.xps.x2t))
   let pab = (pa+pb+abs(pa-pb))/2
   let pcd = (pc+pd+abs(pc-pd))/2
@@ -183,7 +190,7 @@ meas tran vhiend avg v(vhi) from=$&tlast to=$&tstop
   let pab = (pa+pb+abs(pa-pb))/2
   let pcd = (pc+pd+abs(pc-pd))/2
   let mcpk = vecmax((pab+pcd+abs(pab-pcd))/2)
-echo "enable_peaks nc $&ncpk pc $&pcpk n6 $&n6pk p6 $&p6pk mb $&mbpk mc1 $&mcpk"
+echo "enable_peaks nc $&ncpk pc $&pcpk n6a $&n6pk n6b $&n6bpk p6 $&p6pk mb $&mbpk mc1 $&mcpk"
 echo "enable_peaks s1 $&s1pk s2 $&s2pk s3 $&s3pk s4 $&s4pk"
 echo "enable_peaks s5 $&s5pk s6 $&s6pk s7 $&s7pk s8 $&s8pk"
 let vpk = vecmax(v(vout))

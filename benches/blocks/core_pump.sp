@@ -63,7 +63,7 @@ foreach f 5 20 40
   let tstop = 40*tcv
   alterparam tc=$&tcv
   reset
-  save i(Vout) i(Vsdd) i(Vsin) @n.xcore.xps.xmb.nsg13_hv_pmos[ids] v(xcore.a) v(xcore.b) v(xcore.g1) v(xcore.g4) v(xcore.g3) v(vhi)
+  save v(sdd) i(Vout) i(Vsdd) i(Vsin) @n.xcore.xps.xmb.nsg13_hv_pmos[ids] v(xcore.a) v(xcore.b) v(xcore.g1) v(xcore.g4) v(xcore.g3) v(vhi)
   let tab0 = 28.5*tcv
   let tba0 = 29.5*tcv
   tran 1n $&tstop $&tstart
@@ -83,12 +83,13 @@ foreach f 5 20 40
   let ipump = iout*1e3
   let igross = (iout+ihi)*1e3
   let iinm = -iin*1e3
+  let eff = 100*iout*3.0/(-(iin+idd)*v(sdd)[0])
   let dab = tab*1e9
   let dba = tba*1e9
   let d41 = t41*1e9
   let d14 = t14*1e9
   let d34 = t34*1e9
-  echo "fclk_mhz $f pump_net_ma $&ipump pump_gross_ma $&igross qgate_vout_pc $&qout qgate_vdd_pc $&qdd iin_ma $&iinm"
+  echo "fclk_mhz $f pump_net_ma $&ipump pump_gross_ma $&igross qgate_vout_pc $&qout qgate_vdd_pc $&qdd iin_ma $&iinm stage_eff_pct $&eff"
   echo "fclk_mhz $f deadtime_ab_ns $&dab deadtime_ba_ns $&dba s4off_s1on_ns $&d41 s1off_s4on_ns $&d14 s3off_s4on_ns $&d34 vhi_min $&vhimin"
   rusage time
   rusage totalcputime

@@ -1,0 +1,93 @@
+.. ==============================================================================
+.. failures.rst  design failures met, with cause and fix
+.. ==============================================================================
+
+Design failures
+===============
+
+Each failure below was met in simulation while the first cut was built. The
+cause and the fix are given, or the failure is marked open. Open failures
+also stand in ``signoff/pending`` where a row of the specification sees them.
+
+1 Sequencer
+-----------
+
+1.1 Phases stayed low in co-simulation
+   The d_cosim model fills a vector port from its leftmost bit, so clk and en
+   were swapped and the synchroniser was cleared on every clock low. Fixed by
+   declaring the wrapper's vectors with ascending ranges
+   (``rtl/huia_sequencer_cosim.sv``).
+
+2 Error amplifier, bias and supervisor
+--------------------------------------
+
+2.1 Gain only 43 dB
+   The sg13_lv NMOS gives a gm/gds of 20 to 48 even at long lengths, and the
+   mirror sat near triode. Fixed with a wide, long NMOS cascode (12/6 um) and
+   mirror (8/8 um) and a retuned cascode bias, giving about 61 dB at typical.
+
+2.2 Boost window comparator never switched
+   An sg13_lv NMOS sink moves by more than the comparator's 12 % ratio margin
+   across its output swing. Fixed by making its diodes and sinks sg13_hv,
+   which switch at 3.7 to 3.9 mV of error at vfb.
+
+2.3 Boost current twice its design value
+   The switch edges kicked the shared PMOS bias gate. Fixed by giving the
+   boost drivers their own 1 uA references with reservoir capacitors (22 to
+   31 uA at typical).
+
+2.4 Flag rose to 0.55 V during the vdd ramp at ff, 85 C
+   The output inverter won the race against the weak pull-up on the
+   comparison node. Fixed with 0.2 pF from that node to vdd. The flag now
+   stays below 0.02 V.
+
+2.5 Gain at ff, 85 C is 55.7 dB (open)
+   Off-state leakage of the boost and clamp switches loads the 70 MOhm output
+   node. Longer and stacked switches reached 55.7 dB against the 60 dB target.
+
+2.6 Boost current follows the bias unit (open)
+   It is 15 to 18 uA at ss, 0 C, 1.0 V and 45 to 51 uA at ff, 85 C, 1.3 V,
+   against 20 to 40 uA. The step per boost event is set by ratios and holds.
+   A boost reference that does not follow the bias unit is needed.
+
+2.7 Top clamp is slow (open)
+   When a boost fires near the top, vctrl overshoots to 0.79 V (vdd 1.0 V)
+   and 0.89 V (vdd 1.2 V) for about 1 us, because the clamp's 0.1 uA tail
+   slews its gate slowly.
+
+3 VCO and converter
+-------------------
+
+3.1 Frequency against vctrl moves about 250 times across corners (open)
+   At vctrl = 0.3 V the clock is 0.066 MHz at ss, 0 C and 16.4 MHz at ff,
+   85 C. vctrl is referenced to gnd through a weak-inversion gate, so
+   threshold and kT/q shifts land in the exponent. At ff, 85 C a 0.72 V clamp
+   gives about 180 MHz, above the 125 MHz allowed. The clamps and preset must
+   track the VCO's own V-to-I device, or the VCO must be referenced to a
+   tracking bias.
+
+3.2 Frequency followed vdd by 13 to 19 %
+   A 1 um sink in weak inversion moves by about 8 % per 100 mV of drain
+   voltage. Fixed by stacking two devices in each sink and in the input
+   device, which leaves 3 to 5 % from 1.0 to 1.3 V.
+
+3.3 Frequency went as 1/vdd with current-source loads
+   The swing ran rail to rail. Fixed with a diode beside a copying source in
+   each load, so the swing is one diode drop below vdd.
+
+3.4 Converter stalled at 0.6 to 0.9 V
+   The first converter was driven straight off the VCO swing through PMOS
+   devices, whose current density at a 0.3 V swing is too low. Replaced by a
+   biased NMOS pair.
+
+3.5 Converter output could not fall below vdd - 0.6 V
+   A plain NMOS pair with a mirror load stayed above the inverter threshold
+   at 1.0 V. Fixed with PMOS mirrors into two outputs that reach both rails.
+
+3.6 Supply current averages inflated by ringing
+   The trapezoidal integrator rang on supply currents at clock edges, giving
+   16.3 uA where 7.7 uA flows at 25 MHz. Every transient bench uses gear.
+
+3.7 Timestep too small at the converter's bias node
+   The 1.5 uA sinks kick the bias gate at every edge. Fixed with a 54 fF MIM
+   bypass on the bias line.
