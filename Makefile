@@ -9,7 +9,7 @@ ROOT     := $(abspath .)
 RUN      ?= build/blocks
 IVERILOG ?= iverilog
 
-.PHONY: all rtl block test unit signoff clean
+.PHONY: all rtl block test unit signoff loadstep clean
 
 all: rtl
 
@@ -33,6 +33,16 @@ $(RUN)/.spiceinit:
 
 block: $(RUN)/.spiceinit
 	cd $(RUN) && ngspice -b $(ROOT)/$(B) 2>&1 | tee $(notdir $(basename $(B))).log
+
+# ------------------------------------------------------------------------------
+# Main job: typical load step and its plot
+# ------------------------------------------------------------------------------
+STEP_RUN := build/signoff/mpvd.sim.loadstep/spec/loadstep/typical
+
+loadstep: rtl
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet matplotlib
+	signoff sim signoff/mpvd.toml loadstep --corner typical --samples 0
+	python3 benches/lib/plot_step.py $(STEP_RUN)/step.txt doc/loadstep_typical.png
 
 # ------------------------------------------------------------------------------
 # Tests: unit tests, then the whole sign-off

@@ -6,17 +6,18 @@ huia-doubler controller current at 0.1 mA
 .include benches/lib/fixture.spice
 
 .param vlogic={vdd}
-.param ic_vin={vdd} ic_vout=3.0 ic_vctrl=0.40
+.param ic_vin={vdd} ic_vout=3.0 ic_vctrl=0.37
 .include benches/lib/settled.spice
 
 Vrect    vrect 0 {vdd}
 Vset     iset  0 0.1
-Vensrc   ensrc 0 {vdd}
+Vensrc   ensrc 0 pwl(0 0 1n 0 2n {vdd})
 
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 abstol=1e-10 chgtol=1e-13 gmin=1e-11
 .save v(vout) i(vctl)
 
 .control
+set xtrtol=7
 tran 2n 3u
 meas tran ictl avg i(vctl) from=1u to=3u
 meas tran vout_avg avg v(vout) from=1u to=3u

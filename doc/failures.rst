@@ -18,6 +18,21 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    declaring the wrapper's vectors with ascending ranges
    (``rtl/huia_sequencer_cosim.sv``).
 
+1.2 Operating point failed with an unreset sequencer
+   A settled start with en high leaves the sequencer's registers unknown at
+   the operating point, and the bridges drove the phase buffers to mid-rail,
+   so no operating point was found. The settled benches now hold en low for
+   the first 2 ns, which resets the sequencer before the operating point.
+   The preset switches then tie vref to vctrl, so vref is given its initial
+   value as well. Without it, vref was pulled to 0.554 V, and the boost fired
+   one full step down as soon as en rose.
+
+1.3 Two runs in one deck broke the co-simulation
+   ``reset`` after ``alterparam`` left d_cosim with no ports ("mismatched
+   XSPICE/co-simulator input counts: 2/0"). The load-step and line-step
+   benches became command benches that run their settled and step decks one
+   after the other (``benches/step.py``).
+
 2 Error amplifier, bias and supervisor
 --------------------------------------
 
@@ -91,3 +106,48 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
 3.7 Timestep too small at the converter's bias node
    The 1.5 uA sinks kick the bias gate at every edge. Fixed with a 54 fF MIM
    bypass on the bias line.
+
+4 Power core
+-----------
+
+4.1 Start-up stalled at vout 1.1 to 1.8 V
+   With vhi at vin before the flag, S5 and S6 could not open with their
+   sources near 2 vin. S6 shorted C2 through S5 in T4, and S5 drained v1
+   through S7 in T2. Fixed by topping vhi up from x1t in every B state
+   (MC1, MC2, MA diode from vin, MB with its well on vhi) and by driving S6
+   from C2 itself.
+
+4.2 Level shifter failed at vdd = 1.0 V
+   The thick-oxide pull-downs lost to the latch at vhi = 3 V (10 to 18 ns,
+   no switching at 3.3 V), which made the B-to-A dead time 12 ns. Fixed with
+   12 um pull-downs and a 0.5 um latch. Every driver now opens its switch
+   from the shifter's fast falling edge.
+
+4.3 High-side paths 0.6 to 0.7 ns slower than the low side
+   Fixed with a long-channel (1 um) stage in each low-side driver, matching
+   within 0.2 ns at vhi = 3 V. Below vhi of about 2.5 V the paths can't be
+   matched, so the non-overlap generator waits for S3's gate before it
+   releases A.
+
+4.4 S6's C2-domain pull-up reached 3.31 V gate-source
+   Holding its gate at vin instead left S6 on through T3 and cost 20 % of the
+   pump current. The pull-up's driver now bottoms out at x2b, and the
+   pull-down is cascoded from vin.
+
+4.5 Gate charge over budget (open)
+   4.8 pC per clk period from vout and 2.6 pC from vdd, against 4 and 2 pC,
+   at a weighted switch resistance of 299 Ohm. With S6 thick oxide both
+   budgets can't be met. Cutting the charge to 4 pC raises the resistance to
+   about 0.43 kOhm and costs current at 1.0 V.
+
+4.6 Pump short of current at vin = 1.0 V (open)
+   At 1.0 V and 3.0 V out, the net pump current peaks at about 0.57 mA near
+   40 MHz, against 1 mA. Start-up at 25 MHz and 0.5 mA reached only 2.53 V
+   after 24 us. The headroom is 1 V, less the C2 bottom plate on x2t, the C1
+   bottom plate and gate charge that grows with fclk. This needs larger or
+   lower-parasitic flying capacitors or another phase scheme.
+
+4.7 Operating point of the whole converter failed
+   With every switch open, the flying-capacitor nodes, vhi and the MC1/MC2
+   midpoint were held only by leakage. Fixed with 10 MOhm rhigh leakers on
+   those nodes (under 1 uA in operation, core pump current within 0.7 %).

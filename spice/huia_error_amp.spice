@@ -63,7 +63,7 @@ CW1   vctrl  gnd    20f
 * the drop across the ladder rises, so the taps drift little. Move a clamp by
 * moving its tap (3.24 kOhm/um of rhigh length, about 1.6 mV/um).
 XPL0  top    pref   vdd    vdd    sg13_lv_pmos w=2u   l=4u   m=2
-XRL2  top    low    gnd    rhigh  w=0.5u l=234u
+XRL2  top    low    gnd    rhigh  w=0.5u l=167u
 XRL1  low    ladder gnd    rhigh  w=0.5u l=38u
 XNL0  ladder ladder gnd    gnd    sg13_lv_nmos w=4u   l=1u
 
@@ -72,6 +72,9 @@ XNL0  ladder ladder gnd    gnd    sg13_lv_nmos w=4u   l=1u
 * ------------------------------------------------------------------------------
 * The pair and its 0.1 uA pull-down give gain ahead of the clamp device, so the
 * clamp leaks nothing a few mV below its level.
+* The top sits near 0.64 V (about 42 MHz at typical), below the pump's current
+* peak. At 0.75 V the loop ran into the fold-back after the load step and held
+* the output 80 mV low.
 XTT0  ttail  ibias  gnd    gnd    sg13_lv_nmos w=0.4u l=4u
 XTP1  tsense vctrl  ttail  gnd    sg13_lv_nmos w=2u   l=1u
 XTP2  vdd    top    ttail  gnd    sg13_lv_nmos w=2u   l=1u

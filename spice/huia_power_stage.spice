@@ -105,6 +105,21 @@ XMB  vhi  fhb vout vhi  sg13_hv_pmos w=100u l=0.5u ng=20
 XCH  vhi  gnd cap_cmim w=182.6u l=182.6u
 
 * ------------------------------------------------------------------------------
+* DC leakers
+* ------------------------------------------------------------------------------
+* 10 MOhm each. With every switch open these nodes are held only by junction
+* and subthreshold leakage, so the operating point would not converge. Together
+* they draw under 1 uA in operation.
+
+XRL1 vhi  vin  gnd  rhigh w=0.5u l=3680u
+XRL2 x1b  gnd  gnd  rhigh w=0.5u l=3680u
+XRL3 x1t  x1b  gnd  rhigh w=0.5u l=3680u
+XRL4 v1   x1t  gnd  rhigh w=0.5u l=3680u
+XRL5 x2b  gnd  gnd  rhigh w=0.5u l=3680u
+XRL6 x2t  x2b  gnd  rhigh w=0.5u l=3680u
+XRL7 mc   vhi  gnd  rhigh w=0.5u l=3680u
+
+* ------------------------------------------------------------------------------
 * Wire loads, estimate
 * ------------------------------------------------------------------------------
 

@@ -26,7 +26,7 @@ Aseqin   [clk en] [clk_d en_d]                        huia_seq_in
 Aseq     [clk_d en_d] [qa_d qb_d qc_d qd_d]           huia_seq_cosim
 Aseqout  [qa_d qb_d qc_d qd_d] [qa qb qc qd]          huia_seq_out
 .model huia_seq_in  adc_bridge (in_low={vlogic/2} in_high={vlogic/2} rise_delay=20p fall_delay=20p)
-.model huia_seq_out dac_bridge (out_low=0 out_high={vlogic} t_rise=80p t_fall=80p)
+.model huia_seq_out dac_bridge (out_low=0 out_high={vlogic} out_undef=0 t_rise=80p t_fall=80p)
 
 * clock load of four flops and wire, estimate
 CWclk    clk gnd 20f

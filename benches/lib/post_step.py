@@ -26,6 +26,15 @@ def averaged(columns):
     return measure.packet_average(columns["time"], columns["vout"], edges)
 
 
+def packet_before(columns, t_step):
+    """Output averaged over the last whole packet that ends before the step."""
+    edges = measure.rising_edges(columns["time"], columns["clk"], clock_level(columns))
+    edges = edges[edges <= t_step]
+    if len(edges) < 5:
+        raise MeasureError("no whole packet before the step")
+    return measure.window_mean(columns["time"], columns["vout"], edges[-5], edges[-1])
+
+
 def final_value(path, window):
     """Packet-averaged output of the settled run over its last window, with its drift."""
     columns = measure.read_wrdata(path, ["vout", "clk"])
@@ -66,10 +75,7 @@ def main(argv=None):
             settle = record_after
 
         if arguments.kind == "load":
-            before_mask = centres < arguments.step
-            if not np.any(before_mask):
-                raise MeasureError("no packet before the step")
-            before = float(means[before_mask][-1])
+            before = packet_before(step, arguments.step)
             droop = measure.droop(step["time"], step["vout"], arguments.step, before)
             tail = settled["time"][-1]
             ripple = measure.ripple(settled["time"], settled["vout"], tail - arguments.window, tail)

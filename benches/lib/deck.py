@@ -1,0 +1,60 @@
+# ==============================================================================
+# deck.py  whole-converter decks for the command benches
+# ==============================================================================
+
+import os
+import pathlib
+import re
+import subprocess
+
+from measure import MeasureError
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+STDCELL = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+OPTIONS = ".options method=gear reltol=1e-3 abstol=1e-10 chgtol=1e-13 gmin=1e-11"
+
+
+def environment():
+    """Header, netlist and run folder that signoff gives a command bench."""
+    try:
+        return (
+            os.environ["SIGNOFF_HEADER"],
+            os.environ["SIGNOFF_NETLIST"],
+            pathlib.Path(os.environ["SIGNOFF_DIR"]),
+        )
+    except KeyError as error:
+        raise MeasureError(f"{error.args[0]} is not set; run this bench through signoff") from error
+
+
+def compose(title, header, netlist, body, settled=False):
+    """A deck of the whole converter: models, cells, top level, bench fixture and body."""
+    lines = [
+        f"huia-doubler {title}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {STDCELL}",
+        f".include {ROOT}/spice/huia_core.spice",
+        f".include {ROOT}/spice/huia_top.spice",
+        f'.model huia_seq_cosim d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rtl/huia_sequencer.vvp"]',
+        f".include {ROOT}/benches/lib/fixture.spice",
+    ]
+    if settled:
+        lines.append(f".include {ROOT}/benches/lib/settled.spice")
+    lines += [OPTIONS, body.strip(), ".end", ""]
+    return "\n".join(lines)
+
+
+def run(name, text, directory):
+    """Run one deck in batch mode and return its log; a failed run raises."""
+    path = directory / f"{name}.sp"
+    path.write_text(text)
+    log = directory / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=directory, stdout=handle, stderr=subprocess.STDOUT)
+    output = log.read_text()
+    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Timestep too small", output, re.M):
+        raise MeasureError(f"{name}: ngspice failed, see {log}")
+    match = re.search(r"Total analysis time \(seconds\) = (\S+)", output)
+    if match:
+        print(f"info: {name}: ngspice analysis time {float(match.group(1)):.1f} s")
+    return output

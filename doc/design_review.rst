@@ -1,0 +1,133 @@
+.. ==============================================================================
+.. design_review.rst  review findings against the plan, with their runs
+.. ==============================================================================
+
+Design review
+=============
+
+1 Findings
+----------
+
+The plan was reviewed before design work by reviewers who had no part in it,
+working concrete cases by hand. The table below keeps each serious finding,
+its severity, the fix taken into the design, and the run that covers it.
+The status column gives that run's result on the schematic today, from the
+runs named in section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 24 20 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR1
+     - slow_cold, 1.0 V, 1 mA with 300/200 pF flying capacitors: gate charge
+       and dead time leave 0.8 to 0.9 mA at 3.0 V, output near 2.83 V.
+     - Serious
+     - C1 and C2 raised to 420 and 290 pF; capability budgeted with gate
+       charge and dead time.
+     - loadstep.vout_1ma_v at every corner
+     - STATUS_DR1
+   * - DR2
+     - slow_cold at 90 to 100 MHz with 3 ns dead time: net pump current
+       peaks near 80 MHz, so the top of the VCO range is positive feedback.
+     - Serious
+     - VCO top clamped below the current peak; dead time 1 to 2 ns.
+     - loadstep at slow_cold; model pump sweep (not built)
+     - STATUS_DR2
+   * - DR3
+     - typical, 1.1 V, 1 mA with every upper switch thick oxide driven 0 to
+       vout: 6.9 pC per period of gate charge, efficiency 38 to 44 %.
+     - Serious
+     - S2 thin oxide on local rails from a C1-domain driver; S8's gate swings
+       vin to vhi. S6 is thick oxide after the second review (R3), driven
+       from C2 itself, so its gate charge is not drawn from vout.
+     - efficiency at every corner, with the charge per period printed
+     - STATUS_DR3
+   * - DR4
+     - fast_hot, 1.3 V, 1 mA: one packet moves 4.7 nF by 44 mV.
+     - Serious
+     - Output capacitor 7.5 nF of sg13_hv MOS.
+     - loadstep.ripple_mv at fast_hot
+     - STATUS_DR4
+   * - DR5
+     - 0.1 to 1 mA step: the proportional path leaves about 160 mV that the
+       integrator removes at a 16 us time constant.
+     - Serious
+     - Dead-banded boost of 20 to 40 uA on the compensation capacitor, one
+       step of about a decade of clock per event; zero at 7 kHz.
+     - loadstep.settle_us at every corner; model phase margin (not built)
+     - STATUS_DR5
+   * - DR6
+     - 33 whole-loop runs at 10 minutes each exceed 30 minutes of CI.
+     - Serious
+     - Settled runs of 3 us; ngspice steps of 2 ns with the analog
+       truncation tolerance kept (xtrtol); each deck prints its analysis time.
+     - CI wall time of ``.ci/run``
+     - STATUS_DR6
+   * - DR7
+     - Start-up at slow_cold: a cross-coupled vhi selector sits near 0.4 V,
+       so S2 and S7 never close and the output stalls.
+     - Serious
+     - vhi is topped up from x1t in every B state until the supervisor flag
+       rises, then tied to vout; S2 self-starts through 200 kOhm to x1b; the
+       loop preset is held until the flag rises.
+     - startup at every corner; stress re-enable run
+     - STATUS_DR7
+   * - DR8
+     - fast_hot, 1 to 0.1 mA: S8's gate-source voltage reaches 3.30 to 3.41 V.
+     - Serious
+     - S8's gate swings vin to vhi.
+     - stress.hv_peak_v
+     - STATUS_DR8
+   * - DR9
+     - Start-up and re-enable at fast_hot: integrator wind-up overshoots the
+       output to 3.2 to 3.35 V.
+     - Serious
+     - Output clamp of the amplifier at the VCO top; vctrl and the
+       compensation capacitor preset while en or the flag is low.
+     - stress scenarios; startup
+     - STATUS_DR9
+
+2 Second review
+---------------
+
+A second reading of the plan found three more cases. Each was run as the
+shortest simulation that shows it, or is held for the part that is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Id
+     - Case
+     - Handling
+     - Status
+   * - R1
+     - settle_us judged against the end of an 8 us record can pass a loop that
+       needs 17 us to come within 30 mV of its true final value.
+     - The load-step bench runs a settled 1 mA record first, checks its drift
+       (at most 10 mV over its last microsecond), and judges settling against
+       its packet average (``benches/lib/post_step.py``).
+     - STATUS_R1
+   * - R2
+     - At fast_hot, a 1 to 0.1 mA step lets a plain boost hunt without end,
+       with the VCO stopped at the bottom.
+     - Bottom clamp near 1 MHz; each boost event is a single step of about
+       0.2 V on Cz, and the next step is only armed after the averaged error
+       has stayed inside the band.
+     - STATUS_R2
+   * - R3
+     - S6 thin oxide sees about 1.6 V in regulation and 2 V or more at
+       start-up.
+     - S6 is sg13_hv with its well on x2t and a gate driven from C2.
+     - STATUS_R3
+
+3 Runs
+------
+
+RUNS_TEXT

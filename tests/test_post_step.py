@@ -1,0 +1,88 @@
+# ==============================================================================
+# test_post_step.py  known answers for the step-bench figures
+# ==============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+import post_step
+
+PERIOD = 40e-9
+
+
+def write(path, time, vout):
+    clock = np.where((time % PERIOD) < PERIOD / 2, 1.2, 0.0)
+    np.savetxt(path, np.column_stack([time, vout, clock]))
+
+
+def settled_record(path, level=3.0, ripple=0.02, slope=0.0):
+    time = np.arange(0.0, 3e-6, 0.5e-9)
+    vout = level + slope * time + 0.5 * ripple * np.sin(2 * math.pi * time / (4 * PERIOD))
+    write(path, time, vout)
+
+
+def step_record(path, depth=0.2, tau=1e-6, final=3.0, start=2.98):
+    time = np.arange(0.0, 8e-6, 0.5e-9)
+    vout = np.full_like(time, start)
+    after = time >= 1e-6
+    vout[after] = final - depth * np.exp(-(time[after] - 1e-6) / tau)
+    write(path, time, vout)
+
+
+def figures(capsys):
+    out = capsys.readouterr().out
+    values = {}
+    for line in out.splitlines():
+        if " = " in line and not line.startswith(("info", "error")):
+            name, value = line.split(" = ")
+            values[name] = float(value)
+    return values, out
+
+
+def test_load_figures_of_a_known_step(tmp_path, capsys):
+    settled_record(tmp_path / "settled.txt")
+    step_record(tmp_path / "step.txt")
+    assert post_step.main(["load", "--directory", str(tmp_path)]) == 0
+    values, _ = figures(capsys)
+    assert values["droop_mv"] == pytest.approx(200 - 20, abs=3)
+    assert values["settle_us"] == pytest.approx(math.log(0.2 / 0.03), abs=0.1)
+    assert values["ripple_mv"] == pytest.approx(20, abs=1)
+    assert values["vout_1ma_v"] == pytest.approx(3.0, abs=0.002)
+
+
+def test_settling_is_judged_against_the_settled_run(tmp_path, capsys):
+    settled_record(tmp_path / "settled.txt", level=3.05)
+    step_record(tmp_path / "step.txt")
+    assert post_step.main(["load", "--directory", str(tmp_path)]) == 0
+    values, out = figures(capsys)
+    assert values["settle_us"] == pytest.approx(7.0, abs=0.05)
+    assert "lower bound" in out
+
+
+def test_drifting_settled_run_fails(tmp_path, capsys):
+    settled_record(tmp_path / "settled.txt", slope=2e4)
+    step_record(tmp_path / "step.txt")
+    assert post_step.main(["load", "--directory", str(tmp_path)]) == 1
+    assert "drifts" in capsys.readouterr().out
+
+
+def test_line_settling_uses_a_share_of_the_final_value(tmp_path, capsys):
+    settled_record(tmp_path / "settled.txt")
+    step_record(tmp_path / "step.txt", depth=0.3, tau=1e-6)
+    assert post_step.main(["line", "--directory", str(tmp_path), "--band-share", "0.03"]) == 0
+    values, _ = figures(capsys)
+    assert values["settle_us"] == pytest.approx(math.log(0.3 / 0.09), abs=0.1)
+
+
+def test_missing_record_fails(tmp_path, capsys):
+    settled_record(tmp_path / "settled.txt")
+    assert post_step.main(["load", "--directory", str(tmp_path)]) == 1
+    assert "error" in capsys.readouterr().out
+
+
+def test_garbled_record_fails(tmp_path, capsys):
+    settled_record(tmp_path / "settled.txt")
+    (tmp_path / "step.txt").write_text("0 3.0 1.2\nnot a number\n")
+    assert post_step.main(["load", "--directory", str(tmp_path)]) == 1
