@@ -33,6 +33,20 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    benches became command benches that run their settled and step decks one
    after the other (``benches/step.py``).
 
+1.4 Transient stopped with a timestep too small, cause unrecorded
+   Settled runs stopped at random times (2.1 us, 2.5 us, 3.6 us) with no
+   trouble node named. With bridge delays of 20 ps and bridge edges of 80 ps
+   the stop followed the sequencer's events. Bridge delays of 100 ps and
+   edges of 200 ps, close to a flop's own, ran the same deck through.
+   Looser absolute tolerances (abstol 1e-10, chgtol 1e-13) alone moved the
+   stop but did not remove it; they are kept because they cost no time.
+
+1.5 Settling measured on too short a record at 0.1 mA
+   A packet at 0.1 mA lasts about 2 us, so a 1 us window before the load
+   step or at the end of a 3 us line-step record held no whole packet. The
+   load step now comes at 3 us, and the line step's settled run lasts 8 us
+   with a 6 us window.
+
 2 Error amplifier, bias and supervisor
 --------------------------------------
 
@@ -69,6 +83,14 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    When a boost fires near the top, vctrl overshoots to 0.79 V (vdd 1.0 V)
    and 0.89 V (vdd 1.2 V) for about 1 us, because the clamp's 0.1 uA tail
    slews its gate slowly.
+
+2.8 Loop ran into the pump's fold-back after the load step
+   With the top clamp at 0.75 V (about 90 MHz at typical), the boost and the
+   proportional path drove vctrl to 0.69 V (about 55 MHz) after the 0.1 to
+   1 mA step, where the pump delivers less than at 40 MHz, and the output
+   stayed 80 mV low. The top clamp was lowered to about 0.64 V (about
+   42 MHz at typical). The clamp does not yet track the VCO over corners
+   (3.1).
 
 3 VCO and converter
 -------------------

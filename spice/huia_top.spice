@@ -21,12 +21,13 @@ Xsup     vdd gnd vin vout flag ib_sup                 huia_supervisor
 * Sequencer
 * ------------------------------------------------------------------------------
 * The bridges stand for the flops' input and output stages. Their delays
-* are set, because XSPICE defaults to 1 ns.
+* are set, because XSPICE defaults to 1 ns. With 20 ps and 80 ps the
+* transient stopped now and then with a timestep too small, cause unrecorded.
 Aseqin   [clk en] [clk_d en_d]                        huia_seq_in
 Aseq     [clk_d en_d] [qa_d qb_d qc_d qd_d]           huia_seq_cosim
 Aseqout  [qa_d qb_d qc_d qd_d] [qa qb qc qd]          huia_seq_out
-.model huia_seq_in  adc_bridge (in_low={vlogic/2} in_high={vlogic/2} rise_delay=20p fall_delay=20p)
-.model huia_seq_out dac_bridge (out_low=0 out_high={vlogic} out_undef=0 t_rise=80p t_fall=80p)
+.model huia_seq_in  adc_bridge (in_low={vlogic/2} in_high={vlogic/2} rise_delay=100p fall_delay=100p)
+.model huia_seq_out dac_bridge (out_low=0 out_high={vlogic} out_undef=0 t_rise=200p t_fall=200p)
 
 * clock load of four flops and wire, estimate
 CWclk    clk gnd 20f

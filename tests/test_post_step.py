@@ -61,11 +61,13 @@ def test_settling_is_judged_against_the_settled_run(tmp_path, capsys):
     assert "lower bound" in out
 
 
-def test_drifting_settled_run_fails(tmp_path, capsys):
+def test_drifting_settled_run_gives_no_final_value(tmp_path, capsys):
     settled_record(tmp_path / "settled.txt", slope=2e4)
     step_record(tmp_path / "step.txt")
-    assert post_step.main(["load", "--directory", str(tmp_path)]) == 1
-    assert "drifts" in capsys.readouterr().out
+    assert post_step.main(["load", "--directory", str(tmp_path)]) == 0
+    values, out = figures(capsys)
+    assert "drifts" in out
+    assert values["settle_us"] == pytest.approx(7.0, abs=0.01)
 
 
 def test_line_settling_uses_a_share_of_the_final_value(tmp_path, capsys):

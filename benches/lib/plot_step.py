@@ -14,6 +14,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
+STEP_US = 3.0
+
 
 def main(source, target):
     columns = measure.read_wrdata(source, ["vout", "clk"])
@@ -24,10 +26,10 @@ def main(source, target):
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     axis.plot(columns["time"] * 1e6, columns["vout"], lw=0.6, color="0.6", label="vout")
     axis.plot(centres * 1e6, means, lw=1.4, color="C0", label="packet average")
-    axis.axvline(1.0, color="C3", lw=0.8, ls="--")
+    axis.axvline(STEP_US, color="C3", lw=0.8, ls="--")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("vout (V)")
-    axis.set_title("0.1 to 1 mA load step at 1 us, typical, schematic")
+    axis.set_title(f"0.1 to 1 mA load step at {STEP_US:g} us, typical corner, schematic")
     axis.grid(alpha=0.3)
     axis.legend(loc="lower right", fontsize=8)
     figure.tight_layout()

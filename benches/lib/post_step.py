@@ -45,8 +45,6 @@ def final_value(path, window):
     if np.count_nonzero(inside) < 6:
         raise MeasureError(f"{path}: too few packets in the last {window:.3g} s")
     change = measure.drift(centres, means, start, stop)
-    if abs(change) > DRIFT_LIMIT_V:
-        raise MeasureError(f"{path}: settled run still drifts by {change * 1e3:.1f} mV")
     return float(np.mean(means[inside])), change, columns
 
 
@@ -68,11 +66,16 @@ def main(argv=None):
         band = arguments.band if arguments.band_share is None else arguments.band_share * final
         record_after = float(step["time"][-1] - arguments.step)
         print(f"info: final value {final:.4f} V from the settled run, drift {change * 1e3:.2f} mV")
-        try:
-            settle = measure.settle_time(centres, means, arguments.step, final, band)
-        except MeasureError as error:
-            print(f"info: {error}; settle_us is the record length after the step, a lower bound")
+        if abs(change) > DRIFT_LIMIT_V:
+            print(f"info: the settled run drifts by more than {DRIFT_LIMIT_V * 1e3:.0f} mV, so it gives no final value; "
+                  "settle_us is the record length after the step, a lower bound")
             settle = record_after
+        else:
+            try:
+                settle = measure.settle_time(centres, means, arguments.step, final, band)
+            except MeasureError as error:
+                print(f"info: {error}; settle_us is the record length after the step, a lower bound")
+                settle = record_after
 
         if arguments.kind == "load":
             before = packet_before(step, arguments.step)
@@ -83,7 +86,7 @@ def main(argv=None):
             print(measure.figure("droop_mv", droop * 1e3))
             print(measure.figure("settle_us", settle * 1e6))
             print(measure.figure("ripple_mv", ripple * 1e3))
-            print(measure.figure("vout_1ma_v", held))
+            print(measure.figure("vout_1ma_v", held, digits=5))
         else:
             print(measure.figure("settle_us", settle * 1e6))
     except MeasureError as error:
