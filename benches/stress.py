@@ -21,6 +21,7 @@ PAIRS = (("gs", 1, 2), ("gd", 1, 0), ("gb", 1, 3), ("ds", 0, 2))
 # ------------------------------------------------------------------------------
 # Start-up runs from an empty output at full load. The other two start
 # settled from benches/lib/settled.spice, with en low for the first 2 ns.
+# The three run side by side, one ngspice process each.
 
 SCENARIOS = {
     "startup": dict(
@@ -115,9 +116,13 @@ def main():
         devices = device_list(netlist)
         flavour = {device[0]: device[1] for device in devices}
         worst = {}
-        for name, scenario in SCENARIOS.items():
-            text = deck.compose(f"stress, {name}", header, netlist, body(scenario, devices), settled=scenario["settled"])
-            peaks, vout_peak = parse_peaks(deck.run(f"stress_{name}", text, directory), devices, name)
+        texts = {
+            f"stress_{name}": deck.compose(f"stress, {name}", header, netlist, body(scenario, devices), settled=scenario["settled"])
+            for name, scenario in SCENARIOS.items()
+        }
+        outputs = deck.run_all(texts, directory)
+        for name in SCENARIOS:
+            peaks, vout_peak = parse_peaks(outputs[f"stress_{name}"], devices, name)
             print(f"info: {name}: output peak {vout_peak:.3f} V")
             for (device, pair), volts in peaks.items():
                 if device not in worst or volts > worst[device][1]:

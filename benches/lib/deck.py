@@ -46,15 +46,32 @@ def compose(title, header, netlist, body, settled=False):
 
 def run(name, text, directory):
     """Run one deck in batch mode and return its log; a failed run raises."""
-    path = directory / f"{name}.sp"
-    path.write_text(text)
-    log = directory / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=directory, stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text()
-    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Timestep too small", output, re.M):
-        raise MeasureError(f"{name}: ngspice failed, see {log}")
-    match = re.search(r"Total analysis time \(seconds\) = (\S+)", output)
-    if match:
-        print(f"info: {name}: ngspice analysis time {float(match.group(1)):.1f} s")
-    return output
+    return run_all({name: text}, directory)[name]
+
+
+def run_all(decks, directory):
+    """Run several decks side by side, one ngspice process each; any failure raises."""
+    started = {}
+    for name, text in decks.items():
+        path = directory / f"{name}.sp"
+        path.write_text(text)
+        handle = open(directory / f"{name}.log", "w")
+        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=directory, stdout=handle, stderr=subprocess.STDOUT)
+        started[name] = (process, handle)
+    outputs = {}
+    failed = []
+    for name, (process, handle) in started.items():
+        code = process.wait()
+        handle.close()
+        log = directory / f"{name}.log"
+        output = log.read_text()
+        if code != 0 or re.search(r"^Error|simulation\(s\) aborted|Timestep too small", output, re.M):
+            failed.append(f"{name}: ngspice failed, see {log}")
+            continue
+        match = re.search(r"Total analysis time \(seconds\) = (\S+)", output)
+        if match:
+            print(f"info: {name}: ngspice analysis time {float(match.group(1)):.1f} s")
+        outputs[name] = output
+    if failed:
+        raise MeasureError("; ".join(failed))
+    return outputs
