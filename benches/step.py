@@ -12,40 +12,35 @@ import deck  # noqa: E402
 import post_step  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
+
+def body(params, rectifier, load, enable, stop, record):
+    """Sources and transient of one run; the run writes its output and clock."""
+    return f"""
+.param {params}
+Vrect  vrect 0 {rectifier}
+Vset   iset  0 {load}
+Vensrc ensrc 0 {enable}
+.save v(vout) v(xdut.clk)
+.control
+set xtrtol=7
+set wr_singlescale
+tran 2n {stop}
+wrdata {record}.txt v(vout) v(xdut.clk)
+rusage time
+.endc
+"""
+
+
 # ------------------------------------------------------------------------------
 # Load step: settled at 1 mA, then 0.1 to 1 mA with a 10 ns edge at 3 us
 # ------------------------------------------------------------------------------
 # A packet at 0.1 mA lasts about 2 us, so the step waits for a whole packet
 # at the light load before it.
 LOAD = {
-    "settled": """
-.param vlogic={vdd} ic_vin={vdd} ic_vout=3.0 ic_vctrl=0.57
-Vrect  vrect 0 {vdd}
-Vset   iset  0 1
-Vensrc ensrc 0 pwl(0 0 1n 0 2n {vdd})
-.save v(vout) v(xdut.clk)
-.control
-set xtrtol=7
-set wr_singlescale
-tran 2n 3u
-wrdata settled.txt v(vout) v(xdut.clk)
-rusage time
-.endc
-""",
-    "step": """
-.param vlogic={vdd} ic_vin={vdd} ic_vout=3.0 ic_vctrl=0.37
-Vrect  vrect 0 {vdd}
-Vset   iset  0 pwl(0 0.1 3u 0.1 3.01u 1)
-Vensrc ensrc 0 pwl(0 0 1n 0 2n {vdd})
-.save v(vout) v(xdut.clk)
-.control
-set xtrtol=7
-set wr_singlescale
-tran 2n 10u
-wrdata step.txt v(vout) v(xdut.clk)
-rusage time
-.endc
-""",
+    "settled": body("vlogic={vdd} ic_vin={vdd} ic_vout=3.0 ic_vctrl=0.57",
+                    "{vdd}", "1", "pwl(0 0 1n 0 2n {vdd})", "3u", "settled"),
+    "step": body("vlogic={vdd} ic_vin={vdd} ic_vout=3.0 ic_vctrl=0.37",
+                 "{vdd}", "pwl(0 0.1 3u 0.1 3.01u 1)", "pwl(0 0 1n 0 2n {vdd})", "10u", "step"),
 }
 
 # ------------------------------------------------------------------------------
@@ -55,34 +50,10 @@ rusage time
 # 0.1 mA lasts about 2 us, so the settled run is 8 us and its last 6 us give
 # the final value.
 LINE = {
-    "settled": """
-.param vlogic=1.0 ic_vin=1.0 ic_vout=3.0 ic_vctrl=0.37
-Vrect  vrect 0 1.0
-Vset   iset  0 0.1
-Vensrc ensrc 0 pwl(0 0 1n 0 2n 1.0)
-.save v(vout) v(xdut.clk)
-.control
-set xtrtol=7
-set wr_singlescale
-tran 2n 8u
-wrdata settled.txt v(vout) v(xdut.clk)
-rusage time
-.endc
-""",
-    "step": """
-.param vlogic=1.15 ic_vin=1.3 ic_vout=3.0 ic_vctrl=0.37
-Vrect  vrect 0 pwl(0 1.3 1u 1.3 2u 1.0)
-Vset   iset  0 0.1
-Vensrc ensrc 0 pwl(0 0 1n 0 2n 1.3 1u 1.3 2u 1.0)
-.save v(vout) v(xdut.clk)
-.control
-set xtrtol=7
-set wr_singlescale
-tran 2n 7u
-wrdata step.txt v(vout) v(xdut.clk)
-rusage time
-.endc
-""",
+    "settled": body("vlogic=1.0 ic_vin=1.0 ic_vout=3.0 ic_vctrl=0.37",
+                    "1.0", "0.1", "pwl(0 0 1n 0 2n 1.0)", "8u", "settled"),
+    "step": body("vlogic=1.15 ic_vin=1.3 ic_vout=3.0 ic_vctrl=0.37",
+                 "pwl(0 1.3 1u 1.3 2u 1.0)", "0.1", "pwl(0 0 1n 0 2n 1.3 1u 1.3 2u 1.0)", "7u", "step"),
 }
 
 

@@ -36,8 +36,11 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
 1.4 Transient stopped with a timestep too small, cause unrecorded
    Settled runs stopped at random times (2.1 us, 2.5 us, 3.6 us) with no
    trouble node named. With bridge delays of 20 ps and bridge edges of 80 ps
-   the stop followed the sequencer's events. Bridge delays of 100 ps and
-   edges of 200 ps, close to a flop's own, ran the same deck through.
+   the stop followed the sequencer's events, just after a clock edge.
+   Bridge delays of 100 ps and edges of 200 ps ran that deck through, but
+   start-up still stopped at 6.8 us. With 300 ps and 500 ps, close to a
+   flop's own clock-to-output delay and a loaded output edge, it ran
+   through. Stops at fast_hot are still seen (see ``signoff/pending``).
    Looser absolute tolerances (abstol 1e-10, chgtol 1e-13) alone moved the
    stop but did not remove it; they are kept because they cost no time.
 

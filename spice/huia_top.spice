@@ -20,14 +20,16 @@ Xsup     vdd gnd vin vout flag ib_sup                 huia_supervisor
 * ------------------------------------------------------------------------------
 * Sequencer
 * ------------------------------------------------------------------------------
-* The bridges stand for the flops' input and output stages. Their delays
-* are set, because XSPICE defaults to 1 ns. With 20 ps and 80 ps the
-* transient stopped now and then with a timestep too small, cause unrecorded.
+* The bridges stand for the flops' clock-to-output delay and output edge,
+* which the phase buffers sharpen again. Their delays are set, because XSPICE
+* defaults to 1 ns. With shorter ones (20 ps and 80 ps, then 100 ps and
+* 200 ps) the transient stopped now and then just after a clock edge with a
+* timestep too small, cause unrecorded.
 Aseqin   [clk en] [clk_d en_d]                        huia_seq_in
 Aseq     [clk_d en_d] [qa_d qb_d qc_d qd_d]           huia_seq_cosim
 Aseqout  [qa_d qb_d qc_d qd_d] [qa qb qc qd]          huia_seq_out
-.model huia_seq_in  adc_bridge (in_low={vlogic/2} in_high={vlogic/2} rise_delay=100p fall_delay=100p)
-.model huia_seq_out dac_bridge (out_low=0 out_high={vlogic} out_undef=0 t_rise=200p t_fall=200p)
+.model huia_seq_in  adc_bridge (in_low={vlogic/2} in_high={vlogic/2} rise_delay=300p fall_delay=300p)
+.model huia_seq_out dac_bridge (out_low=0 out_high={vlogic} out_undef=0 t_rise=500p t_fall=500p)
 
 * clock load of four flops and wire, estimate
 CWclk    clk gnd 20f
