@@ -1,8 +1,11 @@
 huia-doubler start-up from an empty output at 0.5 mA
+* ==============================================================================
+* startup.sp  start-up from an empty output at 0.5 mA
+* ==============================================================================
 
 .include spice/huia_core.spice
 .include spice/huia_top.spice
-.model huia_seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/huia_sequencer.vvp"]
+.model huia_seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/huia_sequencer.vvp"] delay=3n
 .include benches/lib/fixture.spice
 
 .param vlogic={vdd}

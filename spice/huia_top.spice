@@ -2,7 +2,10 @@
 * huia_top.spice  regulated voltage doubler, top level
 * ==============================================================================
 * The sequencer runs in Icarus through d_cosim. Decks define its model:
-*   .model huia_seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/huia_sequencer.vvp"]
+*   .model huia_seq_cosim d_cosim simulation="ivlng"
+*   + sim_args=["$ROOT/build/rtl/huia_sequencer.vvp"] delay=3n
+* The 3 ns delay must stay above the decks' 2 ns step, because d_cosim
+* otherwise cuts ngspice's step back and can't abandon it.
 * vlogic is the logic level of the bridges, normally the corner's vdd.
 
 .subckt huia_top vin vdd vout vref en gnd vlogic=1.2

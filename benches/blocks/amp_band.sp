@@ -1,4 +1,7 @@
 * amp_band  huia_error_amp boost window thresholds against vfb
+* ==============================================================================
+* amp_band.sp  huia_error_amp boost window thresholds against vfb
+* ==============================================================================
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ

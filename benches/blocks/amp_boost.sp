@@ -1,4 +1,7 @@
 * amp_boost  huia_error_amp boost current, step per event and re-arm
+* ==============================================================================
+* amp_boost.sp  huia_error_amp boost current, step per event and re-arm
+* ==============================================================================
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ

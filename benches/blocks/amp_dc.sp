@@ -1,4 +1,7 @@
 * amp_dc  huia_error_amp DC transfer, gain, gm and output resistance
+* ==============================================================================
+* amp_dc.sp  huia_error_amp DC transfer, gain, gm and output resistance
+* ==============================================================================
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ

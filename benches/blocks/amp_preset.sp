@@ -1,4 +1,7 @@
 * amp_preset  huia_error_amp preset of vctrl and Cz with en low or flag low
+* ==============================================================================
+* amp_preset.sp  huia_error_amp preset of vctrl and Cz with en low
+* ==============================================================================
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ

@@ -1,4 +1,7 @@
 * bias_dc  huia_bias output currents and supply current against vdd
+* ==============================================================================
+* bias_dc.sp  huia_bias output currents and supply current against vdd
+* ==============================================================================
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .include spice/huia_bias.spice

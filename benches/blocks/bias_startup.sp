@@ -1,4 +1,7 @@
 * bias_startup  huia_bias start-up from a 1 us vdd ramp at 0 C and 85 C
+* ==============================================================================
+* bias_startup.sp  huia_bias start-up from a vdd ramp
+* ==============================================================================
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .include spice/huia_bias.spice

@@ -1,4 +1,7 @@
 divider check
+* ==============================================================================
+* divider.sp  divider check
+* ==============================================================================
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .include spice/huia_divider.spice

@@ -1,4 +1,7 @@
 * sup_threshold  huia_supervisor rising and falling thresholds and start-up
+* ==============================================================================
+* sup_threshold.sp  huia_supervisor rising and falling thresholds and start-up
+* ==============================================================================
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ

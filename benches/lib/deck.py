@@ -11,6 +11,10 @@ from measure import MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 STDCELL = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+# d_cosim cuts ngspice's step back to the sequencer's output time when that
+# lies further back than its delay, and it can't abandon a step, which stopped
+# runs with a timestep too small. A delay above the 2 ns step avoids the cut.
+COSIM_DELAY = "3n"
 OPTIONS = ".options method=gear reltol=1e-3 abstol=1e-10 chgtol=1e-13 gmin=1e-11"
 
 
@@ -35,7 +39,7 @@ def compose(title, header, netlist, body, settled=False):
         f".include {STDCELL}",
         f".include {ROOT}/spice/huia_core.spice",
         f".include {ROOT}/spice/huia_top.spice",
-        f'.model huia_seq_cosim d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rtl/huia_sequencer.vvp"]',
+        f'.model huia_seq_cosim d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rtl/huia_sequencer.vvp"] delay={COSIM_DELAY}',
         f".include {ROOT}/benches/lib/fixture.spice",
     ]
     if settled:
