@@ -31,14 +31,14 @@ runs named in section 3.
      - C1 and C2 raised to 420 and 290 pF; capability budgeted with gate
        charge and dead time.
      - loadstep.vout_1ma_v at every corner
-     - STATUS_DR1
+     - Met at typical (3.0006 V). slow_cold stops before a figure; the pump is short of current at 1.0 V (failures 4.6). Open.
    * - DR2
      - slow_cold at 90 to 100 MHz with 3 ns dead time: net pump current
        peaks near 80 MHz, so the top of the VCO range is positive feedback.
      - Serious
      - VCO top clamped below the current peak; dead time 1 to 2 ns.
      - loadstep at slow_cold; model pump sweep (not built)
-     - STATUS_DR2
+     - Top clamp lowered to about 42 MHz at typical (failures 2.8). The clamp does not track the VCO over corners. Open.
    * - DR3
      - typical, 1.1 V, 1 mA with every upper switch thick oxide driven 0 to
        vout: 6.9 pC per period of gate charge, efficiency 38 to 44 %.
@@ -47,13 +47,13 @@ runs named in section 3.
        vin to vhi. S6 is thick oxide after the second review (R3), driven
        from C2 itself, so its gate charge is not drawn from vout.
      - efficiency at every corner, with the charge per period printed
-     - STATUS_DR3
+     - 53.5 % at slow_cold; 34.9 % at fast_hot, missed; the typical run stops before a figure. Open.
    * - DR4
      - fast_hot, 1.3 V, 1 mA: one packet moves 4.7 nF by 44 mV.
      - Serious
      - Output capacitor 7.5 nF of sg13_hv MOS.
      - loadstep.ripple_mv at fast_hot
-     - STATUS_DR4
+     - 22.3 mV at typical. The fast_hot run stops before a figure. Open.
    * - DR5
      - 0.1 to 1 mA step: the proportional path leaves about 160 mV that the
        integrator removes at a 16 us time constant.
@@ -61,14 +61,14 @@ runs named in section 3.
      - Dead-banded boost of 20 to 40 uA on the compensation capacitor, one
        step of about a decade of clock per event; zero at 7 kHz.
      - loadstep.settle_us at every corner; model phase margin (not built)
-     - STATUS_DR5
+     - 2.51 us at typical. Corners open.
    * - DR6
      - 33 whole-loop runs at 10 minutes each exceed 30 minutes of CI.
      - Serious
      - Settled runs of 3 us; ngspice steps of 2 ns with the analog
        truncation tolerance kept (xtrtol); each deck prints its analysis time.
      - CI wall time of ``.ci/run``
-     - STATUS_DR6
+     - 31.4 minutes wall in the clean-clone run of .ci/run on 8 cores, 127 CPU-minutes; the fast_hot stress start-up alone needs more than its 25 minute limit. Open.
    * - DR7
      - Start-up at slow_cold: a cross-coupled vhi selector sits near 0.4 V,
        so S2 and S7 never close and the output stalls.
@@ -77,13 +77,13 @@ runs named in section 3.
        rises, then tied to vout; S2 self-starts through 200 kOhm to x1b; the
        loop preset is held until the flag rises.
      - startup at every corner; stress re-enable run
-     - STATUS_DR7
+     - slow_cold ends at 0.275 V, missed; the typical run stops at 5.2 us before a figure. Open.
    * - DR8
      - fast_hot, 1 to 0.1 mA: S8's gate-source voltage reaches 3.30 to 3.41 V.
      - Serious
      - S8's gate swings vin to vhi.
      - stress.hv_peak_v
-     - STATUS_DR8
+     - The fast_hot stress runs stop before a figure. Not measured.
    * - DR9
      - Start-up and re-enable at fast_hot: integrator wind-up overshoots the
        output to 3.2 to 3.35 V.
@@ -91,7 +91,7 @@ runs named in section 3.
      - Output clamp of the amplifier at the VCO top; vctrl and the
        compensation capacitor preset while en or the flag is low.
      - stress scenarios; startup
-     - STATUS_DR9
+     - The fast_hot stress runs stop before a figure. Not measured.
 
 2 Second review
 ---------------
@@ -113,21 +113,26 @@ shortest simulation that shows it, or is held for the part that is not built.
      - The load-step bench runs a settled 1 mA record first, checks its drift
        (at most 10 mV over its last microsecond), and judges settling against
        its packet average (``benches/lib/post_step.py``).
-     - STATUS_R1
+     - Built. 2.51 us at typical against the settled run's 2.9994 V.
    * - R2
      - At fast_hot, a 1 to 0.1 mA step lets a plain boost hunt without end,
        with the VCO stopped at the bottom.
      - Bottom clamp near 1 MHz; each boost event is a single step of about
        0.2 V on Cz, and the next step is only armed after the averaged error
        has stayed inside the band.
-     - STATUS_R2
+     - Bottom clamp and single-step boost built. The 40 us check after a 1 to 0.1 mA step at fast_hot has not run, and the boost's 6 us re-arm leaves the 0 C line step unsettled. Open.
    * - R3
      - S6 thin oxide sees about 1.6 V in regulation and 2 V or more at
        start-up.
      - S6 is sg13_hv with its well on x2t and a gate driven from C2.
-     - STATUS_R3
+     - S6 is sg13_hv. Its fast_hot stress is not measured yet.
 
 3 Runs
 ------
 
-RUNS_TEXT
+The status column comes from ``signoff run signoff/mpvd.toml`` (configuration
+mpvd) in ``.ci/run`` on a clean clone, on the schematic, and from the block
+benches under ``benches/blocks`` run by hand at typical. No layout is drawn
+yet, so no row holds on an extracted netlist. The model and the sequencer's
+own benches are not built, so the phase-margin and sequencer rows are not
+measured.

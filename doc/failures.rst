@@ -33,16 +33,18 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    benches became command benches that run their settled and step decks one
    after the other (``benches/step.py``).
 
-1.4 Transient stopped with a timestep too small, cause unrecorded
-   Settled runs stopped at random times (2.1 us, 2.5 us, 3.6 us) with no
-   trouble node named. With bridge delays of 20 ps and bridge edges of 80 ps
-   the stop followed the sequencer's events, just after a clock edge.
-   Bridge delays of 100 ps and edges of 200 ps ran that deck through, but
-   start-up still stopped at 6.8 us. With 300 ps and 500 ps, close to a
-   flop's own clock-to-output delay and a loaded output edge, it ran
-   through. Stops at fast_hot are still seen (see ``signoff/pending``).
-   Looser absolute tolerances (abstol 1e-10, chgtol 1e-13) alone moved the
-   stop but did not remove it; they are kept because they cost no time.
+1.4 Transient stopped with a timestep too small, cause unrecorded (open)
+   Whole-converter runs stop at times that move with any change of the
+   bridges or options, with no trouble node named. d_cosim can't abandon a
+   step, and it cuts ngspice's step back to the sequencer's output time when
+   that lies further back than its delay. Its delay is now 3 ns, above the
+   decks' 2 ns step, and the sequencer bridges have 300 ps delays and 500 ps
+   edges. That let the regulation runs at both corners through, and the
+   looser abstol and chgtol cost no time. Runs of start-up, efficiency, the
+   corner load steps and stress still stop (``signoff/pending``). PSP and
+   r3_cmc devices under OSDI name no trouble node either, so a device that
+   fails to converge is not ruled out. The next step is a rerun with another
+   integration method when a run stops, and a search for the device.
 
 1.5 Settling measured on too short a record at 0.1 mA
    A packet at 0.1 mA lasts about 2 us, so a 1 us window before the load

@@ -35,7 +35,30 @@ The ports of `huia_top` are listed below.
 
 ## 3 Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), in the run `signoff run signoff/mpvd.toml` (configuration mpvd) of `.ci/run` on a clean clone, at the corner named. The transistor rows hold on the schematic at the typical corner. At slow_cold and fast_hot most rows miss, or their runs stop with a timestep too small before a figure is printed; `signoff/pending` lists each with its reason, and `doc/failures.rst` gives the causes.
+
+| Figure (bench) | Limit | Value | Corner | Source |
+|----------------|-------|-------|--------|--------|
+| Output at 1 mA after the load step (loadstep) | 2.91 to 3.09 V | 3.0006 V | typical | schematic |
+| Droop, 0.1 to 1 mA (loadstep) | at most 300 mV | 124.3 mV | typical | schematic |
+| Settling within 30 mV (loadstep) | at most 5 us | 2.51 us | typical | schematic |
+| Ripple at 1 mA (loadstep) | at most 50 mV | 22.3 mV | typical | schematic |
+| Output at 0.5 mA (regulation) | 2.91 to 3.09 V | 2.9996 V | typical | schematic |
+| Output at 0.5 mA (regulation) | 2.91 to 3.09 V | 2.896 V, missed | slow_cold | schematic |
+| Output at 0.5 mA (regulation) | 2.91 to 3.09 V | 3.165 V, missed | fast_hot | schematic |
+| Output at 0.5 mA, ten mismatch samples (regulation) | 2.91 to 3.09 V | lowest 2.874 V, missed | typical | schematic |
+| Efficiency at 1 mA, 1.1 V (efficiency) | at least 45 % | 53.5 % | slow_cold | schematic |
+| Efficiency at 1 mA, 1.1 V (efficiency) | at least 45 % | 34.9 %, missed | fast_hot | schematic |
+| Controller current at 0.1 mA (quiescent) | at most 200 uA | 30.3 uA | typical | schematic |
+| Line-step settling within 3 % (linestep) | at most 5 us | 0 us at 85 C; at 0 C the settled run drifts, so the figure is the 6 us record | typical | schematic |
+| Start-up output at 0.5 mA (startup) | 2.91 to 3.09 V | 0.275 V, missed | slow_cold | schematic |
+| Phase margin, model agreement, sequencer rows | see the limits | not built | | |
+
+Runs of the typical start-up, the typical efficiency deck, the fast_hot load step and stress runs, and several corner runs stop with "timestep too small" in ngspice before they print a figure (`doc/failures.rst`, 1.4).
+
+The load step at typical, from the same bench run on its own (`make loadstep`), is drawn below.
+
+![Typical load step](doc/loadstep_typical.png)
 
 ## 4 Use
 
