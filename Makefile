@@ -50,6 +50,7 @@ loadstep: rtl
 test: rtl unit signoff
 
 unit:
+	python3 -c "import pytest" 2>/dev/null || python3 -m pip install --quiet pytest
 	python3 -m pytest -q tests
 
 signoff: rtl

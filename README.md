@@ -35,7 +35,7 @@ The ports of `huia_top` are listed below.
 
 ## 3 Results
 
-Every figure below comes from the schematic (no layout is drawn yet), in the run `signoff run signoff/mpvd.toml` (configuration mpvd) of `.ci/run` on a clean clone, at the corner named. The transistor rows hold on the schematic at the typical corner. At slow_cold and fast_hot most rows miss, or their runs stop with a timestep too small before a figure is printed; `signoff/pending` lists each with its reason, and `doc/failures.rst` gives the causes.
+Every figure below comes from the schematic (no layout is drawn yet), in the run `signoff run signoff/mpvd.toml` (configuration mpvd) of `.ci/run` on a clean clone, at the corner named. At the typical corner the load-step, regulation and controller-current rows hold on the schematic, while the typical start-up and efficiency runs stop before their figures. At slow_cold and fast_hot most rows miss, or their runs stop with a timestep too small before a figure is printed; `signoff/pending` lists each with its reason, and `doc/failures.rst` gives the causes.
 
 | Figure (bench) | Limit | Value | Corner | Source |
 |----------------|-------|-------|--------|--------|
@@ -56,7 +56,7 @@ Every figure below comes from the schematic (no layout is drawn yet), in the run
 
 Runs of the typical start-up, the typical efficiency deck, the fast_hot load step and stress runs, and several corner runs stop with "timestep too small" in ngspice before they print a figure (`doc/failures.rst`, 1.4).
 
-The load step at typical, from the same bench run on its own (`make loadstep`), is drawn below.
+The typical load step of that run is drawn below (`benches/lib/plot_step.py`, which `make loadstep` also calls).
 
 ![Typical load step](doc/loadstep_typical.png)
 
