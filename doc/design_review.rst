@@ -68,7 +68,7 @@ runs named in section 3.
      - Settled runs of 3 us; ngspice steps of 2 ns with the analog
        truncation tolerance kept (xtrtol); each deck prints its analysis time.
      - CI wall time of ``.ci/run``
-     - 31.4 minutes wall in the clean-clone run of .ci/run on 8 cores, 127 CPU-minutes; the fast_hot stress start-up alone needs more than its 25 minute limit. Open.
+     - 35.8 minutes wall in the clean-clone run of .ci/run on 8 cores; the fast_hot stress start-up alone runs into its 25 minute limit. Open.
    * - DR7
      - Start-up at slow_cold: a cross-coupled vhi selector sits near 0.4 V,
        so S2 and S7 never close and the output stalls.
