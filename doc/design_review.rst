@@ -127,7 +127,112 @@ shortest simulation that shows it, or is held for the part that is not built.
      - S6 is sg13_hv with its well on x2t and a gate driven from C2.
      - S6 is sg13_hv. Its fast_hot stress is not measured yet.
 
-3 Runs
+3 Review of the first cut
+-------------------------
+
+The first cut on transistors was read netlist by netlist, and its failing
+runs were rerun with their waveforms. The table below gives each finding
+with its repair and the run that covers it. "Block bench" means a deck under
+``benches/blocks`` run by hand at the three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 24 18 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - RV1
+     - The VCO ignored its bias and referenced its exponential V-to-I to
+       gnd: 0.066 MHz (slow_cold) to 16.4 MHz (fast_hot) at vctrl = 0.3 V,
+       about 300 MHz clock at fast_hot.
+     - Serious
+     - V-to-I referenced to a replica on vref that carries the bias unit;
+       ring current clamped between a floor and a ceiling from huia_bias.
+     - ``vco_corners.sp``; every corner row
+     - Drawn up and run on the block bench, not in the landed design
+       (failures 5.1): 26.5, 17.0 and 49.1 MHz at vctrl = vref (typical,
+       slow_cold, fast_hot); ceiling 93.1, 62.7 and 144.7 MHz; 0.81, 0.35
+       and 2.98 MHz at vref - 0.35 V. The fast_hot ceiling and floor miss
+       125 MHz and 0.7 MHz, because the bias unit spreads 1.95 times over
+       the corners (failures 3.9). Open.
+   * - RV2
+     - Pump short of current at slow_cold: 0.41 mA net at best into 3.0 V.
+       S2 and S6 gates take 10 to 15 ns, and S8 closes with S5 so charge
+       flows back from vout.
+     - Serious
+     - Fast local-domain drivers; S8 biased one threshold below vout as D
+       rises.
+     - core_capability row of huia_core
+     - Not landed. The core deck is not in the sign-off yet. Open.
+   * - RV3
+     - Bottom-plate estimate of 7 % against the kit's 0.5 to 0.7 %.
+     - Serious
+     - Estimate from the floorplan, Metal2 to Metal4 kept out from under
+       the flying capacitors.
+     - efficiency; extraction
+     - Not landed. Open.
+   * - RV4
+     - Wells of S3, S6 and S8 forward-biased by up to 1.5 V while they
+       conduct.
+     - Serious
+     - Cross-coupled well selectors to the higher terminal, with leakers.
+     - stress bench junction figure
+     - Not landed. Open.
+   * - RV5
+     - The preset release at the typical start-up fired a full raise step
+       past the top clamp, and vcz wound up to 0.80 V.
+     - Serious
+     - The boost and its timer are held reset for 0.2 to 0.6 us after the
+       flag rises, an en-low preset leaves them armed, and a boost stops
+       when Cz nears a clamp tap. Clamps referenced to vref.
+     - ``amp_release.sp``; startup; stress
+     - Drawn up and run on the block bench, not in the landed design
+       (failures 5.1). With vfb at 0.41 V, Cz peaks at 0.733, 0.723 and
+       0.749 V, under the vctrl clamp, and the boost is armed again 0.33,
+       0.54 and 0.17 us after the flag. After a 2 ns en-low preset the
+       boost is armed within 4 ns. Open.
+   * - RV6
+     - Settled benches reused typical initial conditions at every corner
+       and ended after 3 us, before the integrator had removed its error.
+     - Serious
+     - Initial conditions from each corner and a drift test on Cz tied to
+       Rz Cz, with an error in place of a figure.
+     - regulation, mismatch, efficiency, line step
+     - Not landed. Open.
+   * - RV7
+     - The efficiency window counted energy entering or leaving the output
+       capacitor.
+     - Medium
+     - Whole packets in the settled state with the stored-energy change
+       corrected and printed.
+     - efficiency
+     - Not landed. Open.
+   * - RV8
+     - S3 read as open once g3 passed 0.46 V, while S3 opens only near
+       1.0 to 1.8 V.
+     - Medium
+     - Replica sense of S3's conduction, or path timing at every corner.
+     - core paths at three corners
+     - Not landed. Open.
+   * - RV9
+     - Whole-loop runs stopped: the clock converter's NOR latch regenerated
+       within one step, Newton ran its nodes to kilovolts, and PSP
+       overflowed to NaN.
+     - Serious
+     - The converter is a differential pair into a symmetric OTA output and
+       plain inverters, with no positive feedback.
+     - every whole-loop bench
+     - Drawn up, not in the landed design. Duty 48.7 to 51.8 % at typical
+       and slow_cold and 43.7 to 50.0 % at fast_hot on the block bench. In
+       the whole loop at typical the start-up and efficiency runs went
+       through, but the load step's step run still stopped at 9.95 us
+       (failures 5.1). Open.
+
+4 Runs
 ------
 
 The status column comes from ``signoff run signoff/mpvd.toml`` (configuration

@@ -97,6 +97,25 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    42 MHz at typical). The clamp does not yet track the VCO over corners
    (3.1).
 
+2.9 Raise step at the preset release wound Cz past the clamp
+   When the flag rose, the armed boost fired a full step from vref that the
+   clamp neither stopped nor held. The boost and its timer are now held
+   reset for 0.2 to 0.6 us after the flag rises, an en-low preset leaves
+   them armed, and a boost stops when Cz nears a clamp tap (5.1).
+
+2.10 A fast clamp blocked every boost toward it
+   With the boost blocked whenever the vctrl clamp held, the linear path
+   alone pinned vctrl on a fast clamp within about 100 ns, before the boost
+   fired. Comparators now watch Cz against the clamp taps instead, and trip
+   about 40 mV early to cover their own delay.
+
+2.11 Clamp taps and boost reference spread over the corners
+   Taps fed from the bias unit alone spread 1.8 times over the corners
+   against about 1.3 times for n Vt, and a boost reference on rhigh would
+   spread about 2 times. Half of the tap current now comes from vref over
+   rppd, and the boost runs from a vref over rppd reference (about 20 %
+   spread).
+
 3 VCO and converter
 -------------------
 
@@ -133,6 +152,26 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
 3.7 Timestep too small at the converter's bias node
    The 1.5 uA sinks kick the bias gate at every edge. Fixed with a 54 fF MIM
    bypass on the bias line.
+
+3.8 Replica held in triode by its own loop
+   In the replica-referenced VCO the replica's drain was first the loop node,
+   one gate drop above the common source, so the replica ran in triode and
+   Vk came out near 220 mV. Fixed by draining the replica into a PMOS diode
+   like the input device's and comparing a mirrored copy with the unit.
+
+3.9 Clamp frequencies follow the bias unit (open)
+   Current clamps made from the rppd unit spread 2.3 times between
+   slow_cold and fast_hot (ceiling 62.7 and 144.7 MHz), so 125 MHz at
+   fast_hot and 60 MHz or more at slow_cold can't both be met. Vk also
+   reaches 111 mV at 85 C, so the floor at fast_hot is 2.98 MHz against
+   0.7 MHz. A ceiling and replica reference with a Vgs over R share, flat
+   over temperature and resistor corner, is the next step.
+
+3.10 Bias start-up branch left on at ss, 0 C, 1.3 V
+   XS2 (1/1 um) could not hold su low against XS1, so XS3 fed 0.15 uA into
+   the core and the unit rose 40 % from 1.0 to 1.3 V at that crossing. A
+   stronger XS2 (8/0.5 um) and a 40 um XS1 hold su below 3 mV. This fix
+   belongs to the set of 5.1 and is not landed yet.
 
 4 Power core
 -----------
@@ -178,3 +217,19 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    With every switch open, the flying-capacitor nodes, vhi and the MC1/MC2
    midpoint were held only by leakage. Fixed with 10 MOhm rhigh leakers on
    those nodes (under 1 uA in operation, core pump current within 0.7 %).
+
+5 Integration
+-------------
+
+5.1 Repaired controller blocks not landed
+   The replica-referenced VCO with current clamps (RV1), the latch-free
+   clock converter (RV9) and the amplifier with its release hold-off and
+   vref-referenced clamps (RV5) were put together with the first-cut core
+   and run by ``signoff sim`` at typical. The start-up run went through to
+   12 us, where it stood at 2.462 V and still rising, the regulation run
+   gave 2.982 V and the efficiency run 39.7 %, but the load step's step run
+   stopped at 9.95 us with a timestep too small, so function_typical had no
+   figure. The set was therefore taken back out of the design before
+   landing, and stays in the history as one commit with its revert. The
+   typical start-up needs the longer record of RV6, and the step stop needs
+   the diagnosis of 1.4 repeated on the new converter.
