@@ -167,21 +167,25 @@ with its repair and the run that covers it. "Block bench" means a deck under
      - Fast local-domain drivers; S8 biased one threshold below vout as D
        rises.
      - core_capability row of huia_core
-     - Not landed. The core deck is not in the sign-off yet. Open.
+     - Drawn up, not landed (failures 5.2). The core deck run by hand gives
+       2.12, 0.71 and 2.89 mA at best (typical, slow_cold, fast_hot), so
+       slow_cold still misses 1.0 mA. Open.
    * - RV3
      - Bottom-plate estimate of 7 % against the kit's 0.5 to 0.7 %.
      - Serious
      - Estimate from the floorplan, Metal2 to Metal4 kept out from under
        the flying capacitors.
      - efficiency; extraction
-     - Not landed. Open.
+     - Drawn up with 0.7 % (2.92 and 2.00 pF), not landed (failures 5.2).
+       Open.
    * - RV4
      - Wells of S3, S6 and S8 forward-biased by up to 1.5 V while they
        conduct.
      - Serious
      - Cross-coupled well selectors to the higher terminal, with leakers.
      - stress bench junction figure
-     - Not landed. Open.
+     - Drawn up, not landed. 0.43 to 0.69 V of forward bias remains at
+       fast_hot on the core bench (failures 4.10). Open.
    * - RV5
      - The preset release at the typical start-up fired a full raise step
        past the top clamp, and vcz wound up to 0.80 V.
@@ -202,7 +206,7 @@ with its repair and the run that covers it. "Block bench" means a deck under
      - Initial conditions from each corner and a drift test on Cz tied to
        Rz Cz, with an error in place of a figure.
      - regulation, mismatch, efficiency, line step
-     - Not landed. Open.
+     - Not built. Open.
    * - RV7
      - The efficiency window counted energy entering or leaving the output
        capacitor.
@@ -210,14 +214,16 @@ with its repair and the run that covers it. "Block bench" means a deck under
      - Whole packets in the settled state with the stored-energy change
        corrected and printed.
      - efficiency
-     - Not landed. Open.
+     - Not built. Open.
    * - RV8
      - S3 read as open once g3 passed 0.46 V, while S3 opens only near
        1.0 to 1.8 V.
      - Medium
      - Replica sense of S3's conduction, or path timing at every corner.
      - core paths at three corners
-     - Not landed. Open.
+     - Drawn up, not landed. With a replica, A closes 1.20 to 1.26 ns after
+       S3 opens at slow_cold, 60 MHz; the other corners were not timed.
+       Open.
    * - RV9
      - Whole-loop runs stopped: the clock converter's NOR latch regenerated
        within one step, Newton ran its nodes to kilovolts, and PSP

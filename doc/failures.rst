@@ -218,6 +218,34 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    midpoint were held only by leakage. Fixed with 10 MOhm rhigh leakers on
    those nodes (under 1 uA in operation, core pump current within 0.7 %).
 
+4.8 S2 and S6 gates slow at ss, 0 C
+   Their thick-oxide pull-downs had 1.0 V of drive, so the gates took 10 to
+   15 ns to fall. Driving S2's pull-down from vhi through a level shifter of
+   its own, and S6's pull-down from the vhi-domain c6p with its cascode gate
+   on vhi, brings both gates down in about 1 ns (5.2).
+
+4.9 S3 replica interlock held A for 12 ns
+   A thick-oxide sink driven from 1.0 V slewed the replica's 2 V node, and
+   a 10 MOhm leaker loaded it. The sink is now gated from vhi and the
+   leaker is 1 MOhm, and a ratioed read-out with a thin-oxide pull-up removes
+   a further 2 ns (5.2).
+
+4.10 Switch wells pulled below both terminals (open)
+   With well selectors on S3, S6 and S8, gate-to-well coupling pulled S3's
+   well 0.5 V below both terminals as S3 closed, because both selector
+   devices are off then. A gate-driven well tie on each switch helps, but
+   0.43 to 0.69 V of forward bias remains against 0.3 V.
+
+4.11 S8's gate rose with x2t (open)
+   The diode bias of S8's gate, a two-PMOS stack under vout, is too weak
+   against the coupling through S8's gate, so x2t reached 4.05 V at
+   fast_hot in one variant. Closing S5 about 1 ns after the bias, or biasing
+   the gate one step earlier, is the next step.
+
+4.12 Gating C and D with B's delayed copy
+   It stopped v1 from dumping into C2 but cost 15 % of the slow_cold pump
+   current, so it was taken out again.
+
 5 Integration
 -------------
 
@@ -233,3 +261,13 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    landing, and stays in the history as one commit with its revert. The
    typical start-up needs the longer record of RV6, and the step stop needs
    the diagnosis of 1.4 repeated on the new converter.
+
+5.2 Core repairs not landed
+   The core with fast local-domain drivers, the S8 gate bias, well selectors,
+   the S3 replica interlock and the 0.7 % bottom-plate estimate delivers,
+   from the core deck ``benches/core.sp`` run by hand, a net 2.12 mA
+   (typical), 0.71 mA (slow_cold) and 2.89 mA (fast_hot) at best into
+   3.0 V, against 0.41 mA at slow_cold before. Slow_cold still misses
+   1.0 mA, because the gate charge from vout is 5.7 to 6.2 pC per clk
+   period against 4 pC and the B-to-A dead time is 3.3 ns there. It was not
+   run in the whole loop, so it did not land.

@@ -52,7 +52,9 @@ Every figure below comes from the schematic (no layout is drawn yet), in the run
 | Controller current at 0.1 mA (quiescent) | at most 200 uA | 30.3 uA | typical | schematic |
 | Line-step settling within 3 % (linestep) | at most 5 us | 0 us at 85 C; at 0 C the settled run drifts, so the figure is the 6 us record | typical | schematic |
 | Start-up output at 0.5 mA (startup) | 2.91 to 3.09 V | 0.275 V, missed | slow_cold | schematic |
+| Bias unit 50 us after a 1 ms ramp, over that after a 1 us ramp (biasstart) | 0.9 to 1.1 | 1.000 | typical, slow_cold, fast_hot | schematic |
 | Phase margin, model agreement, sequencer rows | see the limits | not built | | |
+| Core capability into 3.0 V (huia_core configuration) | at least 1.0 mA | not built: the core is not drawn and has no configuration yet | | |
 
 Runs of the typical start-up, the typical efficiency deck, the fast_hot load step and stress runs, and several corner runs stop with "timestep too small" in ngspice before they print a figure (`doc/failures.rst`, 1.4).
 
