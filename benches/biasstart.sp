@@ -7,16 +7,18 @@ huia-doubler bias start-up, unit current after a slow and a fast supply ramp
 .options method=gear reltol=1e-4
 
 Vdd      vdd 0 pwl(0 0 {tramp} {vdd})
-Xbias    vdd 0 ib_amp ib_vco ib_conv ib_sup huia_bias
+Xbias    vdd 0 ib_amp ib_vco ib_clamp ib_conv ib_sup huia_bias
 
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
 * Each output lands in a diode like the input device of the block that takes
-* it. The unit is read on ib_vco, which ends in the VCO's 1/1 um diode.
+* it. ib_vco closes the VCO's replica loop at about one NMOS gate drop, so a
+* diode of that mirror's size stands in for it.
 XLA      ib_amp   ib_amp   0 0 sg13_lv_nmos w=2u l=4u m=2
-Vunit    ib_vco   unit     0
-XLV      unit     unit     0 0 sg13_lv_nmos w=1u l=1u
+XLV      ib_vco   ib_vco   0 0 sg13_lv_nmos w=2u l=1u
+Vunit    ib_clamp unit     0
+XLK      unit     unit     0 0 sg13_lv_nmos w=2u l=2u
 XLC      ib_conv  ib_conv  0 0 sg13_lv_nmos w=1u l=1u
 XLS      ib_sup   ib_sup   0 0 sg13_lv_nmos w=2u l=4u
 

@@ -24,6 +24,40 @@ XPB3  ncas   pref   vdd    vdd    sg13_lv_pmos w=2u   l=4u
 XNB3  ncas   ncas   gnd    gnd    sg13_lv_nmos w=0.5u l=8u
 
 * ------------------------------------------------------------------------------
+* Reference buffer and boost reference
+* ------------------------------------------------------------------------------
+* vbuf follows vref, which only sees gates. The current through XRB is
+* vref / Rb on rppd, which moves about 20 % over the corners against about
+* 3 times for the bias unit, so the boost and the timer charge run from vgate.
+XRT0  rtail  ibias  gnd    gnd    sg13_lv_nmos w=2u   l=4u
+XRA1  rdiode vbuf   rtail  gnd    sg13_lv_nmos w=4u   l=2u
+XRA2  vgate  vref   rtail  gnd    sg13_lv_nmos w=4u   l=2u
+XRL1  rdiode rdiode vdd    vdd    sg13_lv_pmos w=2u   l=4u
+XRL2  vgate  rdiode vdd    vdd    sg13_lv_pmos w=2u   l=4u
+XRF   vbuf   vgate  vdd    vdd    sg13_lv_pmos w=2u   l=4u   m=8
+* Rb 300 kOhm, 2 uA
+XRB   vbuf   gnd    gnd    rppd   w=0.5u l=583u
+XRC   vgate  vbuf   cap_cmim w=20u l=20u
+
+* ------------------------------------------------------------------------------
+* Clamp taps
+* ------------------------------------------------------------------------------
+* The ladder current is half a bias unit and half a copy of vref / Rb. The
+* unit alone grows faster than n Vt over the corners, because it also follows
+* vdd, and the blend keeps the offsets close to n Vt. Move a tap by its
+* length (about 0.5 mV/um at 1 uA).
+XPL0  top    pref   vdd    vdd    sg13_lv_pmos w=2u   l=4u   m=2
+XPL1  top    vgate  vdd    vdd    sg13_lv_pmos w=2u   l=4u   m=2
+XRL2  top    vbuf   gnd    rppd   w=0.5u l=230u
+XRL1  vbuf   low    gnd    rppd   w=0.5u l=645u
+XNL0  low    ibias  gnd    gnd    sg13_lv_nmos w=1u   l=4u
+XNL1  low    lref   gnd    gnd    sg13_lv_nmos w=2u   l=4u
+XPL2  lref   vgate  vdd    vdd    sg13_lv_pmos w=2u   l=4u   m=2
+XNL2  lref   lref   gnd    gnd    sg13_lv_nmos w=2u   l=4u
+XCLT  top    gnd    cap_cmim w=8u l=8u
+XCLB  low    gnd    cap_cmim w=8u l=8u
+
+* ------------------------------------------------------------------------------
 * Input pair and tail
 * ------------------------------------------------------------------------------
 XMA1  folda  vfb    tail   gnd    sg13_lv_nmos w=8u   l=2u
@@ -52,58 +86,47 @@ XRZ   vctrl  vcz    gnd    rhigh  w=0.5u l=154u
 XCZ1  vcz    gnd    cap_cmim w=100u l=100u
 XCZ2  vcz    gnd    cap_cmim w=100u l=100u
 XCZ3  vcz    gnd    cap_cmim w=100u l=100u
-* bottom plates are on gnd, so the 7 % bottom-plate estimate shorts out
+* bottom plates are on gnd, so their estimate shorts out
 * wire load on vctrl, estimate
 CW1   vctrl  gnd    20f
 
 * ------------------------------------------------------------------------------
-* Clamp references
-* ------------------------------------------------------------------------------
-* A 0.5 uA ladder over a weak NMOS diode. Its Vgs falls with temperature while
-* the drop across the ladder rises, so the taps drift little. Move a clamp by
-* moving its tap (3.24 kOhm/um of rhigh length, about 1.6 mV/um).
-XPL0  top    pref   vdd    vdd    sg13_lv_pmos w=2u   l=4u   m=2
-XRL2  top    low    gnd    rhigh  w=0.5u l=167u
-XRL1  low    ladder gnd    rhigh  w=0.5u l=38u
-XNL0  ladder ladder gnd    gnd    sg13_lv_nmos w=4u   l=1u
-
-* ------------------------------------------------------------------------------
 * Top clamp
 * ------------------------------------------------------------------------------
-* The pair and its 0.1 uA pull-down give gain ahead of the clamp device, so the
-* clamp leaks nothing a few mV below its level.
-* The top sits near 0.64 V (about 42 MHz at typical), below the pump's current
-* peak. At 0.75 V the loop ran into the fold-back after the load step and held
-* the output 80 mV low.
-XTT0  ttail  ibias  gnd    gnd    sg13_lv_nmos w=0.4u l=4u
-XTP1  tsense vctrl  ttail  gnd    sg13_lv_nmos w=2u   l=1u
-XTP2  vdd    top    ttail  gnd    sg13_lv_nmos w=2u   l=1u
-XTL1  tsense tsense vdd    vdd    sg13_lv_pmos w=2u   l=4u
-XTL2  tgate  tsense vdd    vdd    sg13_lv_pmos w=2u   l=4u
-XTL3  tgate  ibias  gnd    gnd    sg13_lv_nmos w=0.4u l=8u
-XTC   tgate  gnd    cap_cmim w=10u l=10u
-* stacked for the same reason
-XTM   vctrl  tgate  tmid   gnd    sg13_lv_nmos w=2u   l=1u
-XTM2  tmid   tgate  gnd    gnd    sg13_lv_nmos w=2u   l=1u
+* The pair's vctrl side is mirrored against half the tail, and only the excess
+* reaches the diode and its 4x copy on vctrl. tgate stays low-impedance while
+* the clamp holds and is pulled to gnd below it, so the clamp neither slews
+* nor leaks.
+XTT0  ttail  ibias  gnd    gnd    sg13_lv_nmos w=2u   l=4u
+XTP1  tsense vctrl  ttail  gnd    sg13_lv_nmos w=8u   l=1u
+XTP2  vdd    top    ttail  gnd    sg13_lv_nmos w=8u   l=1u
+XTL1  tsense tsense vdd    vdd    sg13_lv_pmos w=4u   l=1u
+XTL2  tgate  tsense vdd    vdd    sg13_lv_pmos w=4u   l=1u
+XTL3  tgate  ibias  gnd    gnd    sg13_lv_nmos w=1u   l=4u
+XTD1  tgate  tgate  tdmid  gnd    sg13_lv_nmos w=1u   l=1u
+XTD2  tdmid  tgate  gnd    gnd    sg13_lv_nmos w=1u   l=1u
+* stacked to cut the off-state leak onto vctrl
+XTM1  vctrl  tgate  tmid   gnd    sg13_lv_nmos w=1u   l=1u   m=4
+XTM2  tmid   tgate  gnd    gnd    sg13_lv_nmos w=1u   l=1u   m=4
 
 * ------------------------------------------------------------------------------
 * Bottom clamp
 * ------------------------------------------------------------------------------
-XBT0  btail  pref   vdd    vdd    sg13_lv_pmos w=0.8u l=4u
-XBP1  bsense vctrl  btail  vdd    sg13_lv_pmos w=2u   l=1u
-XBP2  gnd    low    btail  vdd    sg13_lv_pmos w=2u   l=1u
-XBL1  bsense bsense gnd    gnd    sg13_lv_nmos w=2u   l=4u
-XBL2  bgate  bsense gnd    gnd    sg13_lv_nmos w=2u   l=4u
-XBL3  bgate  pref   vdd    vdd    sg13_lv_pmos w=0.4u l=4u
-XBC   bgate  vdd    cap_cmim w=10u l=10u
-XBM   vctrl  bgate  vdd    vdd    sg13_lv_pmos w=2u   l=1u
+XBT0  btail  pref   vdd    vdd    sg13_lv_pmos w=2u   l=4u   m=4
+XBP1  bsense vctrl  btail  vdd    sg13_lv_pmos w=8u   l=1u
+XBP2  gnd    low    btail  vdd    sg13_lv_pmos w=8u   l=1u
+XBL1  bsense bsense gnd    gnd    sg13_lv_nmos w=1u   l=2u
+XBL2  bgate  bsense gnd    gnd    sg13_lv_nmos w=1u   l=2u
+XBL3  bgate  pref   vdd    vdd    sg13_lv_pmos w=2u   l=4u   m=2
+XBE1  bdmid  bgate  vdd    vdd    sg13_lv_pmos w=1u   l=1u
+XBE2  bgate  bgate  bdmid  vdd    sg13_lv_pmos w=1u   l=1u
+XBM1  bmid   bgate  vdd    vdd    sg13_lv_pmos w=1u   l=1u   m=4
+XBM2  vctrl  bgate  bmid   vdd    sg13_lv_pmos w=1u   l=1u   m=4
 
 * ------------------------------------------------------------------------------
 * Preset
 * ------------------------------------------------------------------------------
-* While en or flag is low, vctrl and Cz sit on vref and the tail is off. The
-* preset level is therefore vref (0.60 V, about 25 MHz); another level needs a
-* tap of its own, driven hard enough to charge Cz within the preset.
+* While en or flag is low, vctrl and Cz sit on vref and the tail is off.
 * Every switch on vctrl or Cz is 0.5 um long, because the off-state leakage of
 * a minimum-length switch at ff and 85 C costs about 8 dB of gain.
 XGP0  preset en     vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
@@ -118,10 +141,36 @@ XSN1  vctrl  preset vref   gnd    sg13_lv_nmos w=1u   l=0.5u
 XSP1  vctrl  run    vref   vdd    sg13_lv_pmos w=1u   l=0.5u
 
 * ------------------------------------------------------------------------------
+* Release hold-off
+* ------------------------------------------------------------------------------
+* For 0.2 to 0.6 us after flag rises the boost stays off and its timer stays
+* reset, so the linear path puts vctrl on the top clamp first and the clamp
+* then blocks a raise step. An en-low preset does not restart the hold-off,
+* so a settled start is armed at once.
+XHB0  flagb  flag   vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
+XHB1  flagb  flag   gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
+XHI0  hsrc   pref   vdd    vdd    sg13_lv_pmos w=2u   l=4u
+XHI1  settle flagb  hsrc   vdd    sg13_lv_pmos w=0.3u l=0.13u
+XHI2  settle flagb  gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
+XCH   settle gnd    cap_cmim w=16u l=16u
+* threshold detector, 50 nA load
+XHD0  hold   settle gnd    gnd    sg13_lv_nmos w=0.3u l=2u
+XHD1  hold   pref   vdd    vdd    sg13_lv_pmos w=0.4u l=4u
+XHR0  ready  hold   vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
+XHR1  ready  hold   gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
+* arm = run and ready
+XAR0  armb   run    vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
+XAR1  armb   ready  vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
+XAR2  armb   run    armst  gnd    sg13_lv_nmos w=0.3u l=0.13u
+XAR3  armst  ready  gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
+XAR4  arm    armb   vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
+XAR5  arm    armb   gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
+
+* ------------------------------------------------------------------------------
 * Boost error filter
 * ------------------------------------------------------------------------------
 * 2 MOhm and 0.5 pF average the output over about one packet at 0.1 mA
-XRF   vfb    vfilt  gnd    rhigh  w=0.5u l=616u
+XRF1  vfb    vfilt  gnd    rhigh  w=0.5u l=616u
 XCF   vfilt  gnd    cap_cmim w=18u l=18u
 
 * ------------------------------------------------------------------------------
@@ -177,12 +226,12 @@ XAI1  inband any    gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
 * timer charges Ct while the error is outside the band and cuts the boost at
 * the threshold of XTD0, and it only bleeds back (about 6 us for a full step)
 * while the error is inside the band. Step = (Iboost/Icharge) (Ct/Cz) Vth, so it does
-* not depend on the bias level; move it by Ct.
-XTI0  chsrc  pref   vdd    vdd    sg13_lv_pmos w=2u   l=4u   m=4
+* not depend on the reference current; move it by Ct.
+XTI0  chsrc  vgate  vdd    vdd    sg13_lv_pmos w=2u   l=4u   m=4
 XTI1  timer  inband chsrc  vdd    sg13_lv_pmos w=0.3u l=0.13u
 XTI2  timer  inband bleed  gnd    sg13_lv_nmos w=0.3u l=0.13u
 XTI3  bleed  ibias  gnd    gnd    sg13_lv_nmos w=0.3u l=20u
-XTI4  timer  preset gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
+XTI4  timer  armb   gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
 XTI5  timer  timer  gnd    gnd    sg13_lv_nmos w=1u   l=2u
 XCT   timer  gnd    cap_cmim w=32u l=32u
 * threshold detector, 50 nA load
@@ -193,32 +242,43 @@ XTD3  armedb armed  gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
 XTD4  live   armedb vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
 XTD5  live   armedb gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
 
-* A clamp that is holding vctrl stops the boost toward it, so Cz does not wind
-* up past the clamp. Skewed inverters read the clamp gates near their rest level.
-XKT0  topfree tgate vdd    vdd    sg13_lv_pmos w=0.15u l=4u
-XKT1  topfree tgate gnd    gnd    sg13_lv_nmos w=1u   l=0.13u
-XKB0  botheld bgate vdd    vdd    sg13_lv_pmos w=1u   l=0.13u
-XKB1  botheld bgate gnd    gnd    sg13_lv_nmos w=0.15u l=4u
-XKB2  botfree botheld vdd  vdd    sg13_lv_pmos w=0.3u l=0.13u
-XKB3  botfree botheld gnd  gnd    sg13_lv_nmos w=0.3u l=0.13u
+* Cz is compared with each tap, and a boost toward a tap stops once Cz comes
+* near it. Reading Cz rather than the clamps keeps the boost live while the
+* proportional path alone has put vctrl on a clamp. Each side trips at a
+* quarter of its tail, about 40 mV short of the tap, which the comparator's
+* delay uses up at the boost's slew.
+XZT0  ztail  ibias  gnd    gnd    sg13_lv_nmos w=2u   l=4u
+XZP1  zsense vcz    ztail  gnd    sg13_lv_nmos w=4u   l=1u
+XZP2  vdd    top    ztail  gnd    sg13_lv_nmos w=4u   l=1u
+XZL1  zsense zsense vdd    vdd    sg13_lv_pmos w=2u   l=1u
+XZL2  topheld zsense vdd   vdd    sg13_lv_pmos w=2u   l=1u
+XZL3  topheld ibias gnd    gnd    sg13_lv_nmos w=1u   l=8u
+XZI0  topfree topheld vdd  vdd    sg13_lv_pmos w=0.3u l=0.13u
+XZI1  topfree topheld gnd  gnd    sg13_lv_nmos w=0.3u l=0.13u
+XYT0  ytail  pref   vdd    vdd    sg13_lv_pmos w=2u   l=4u   m=4
+XYP1  ysense vcz    ytail  vdd    sg13_lv_pmos w=4u   l=1u
+XYP2  gnd    low    ytail  vdd    sg13_lv_pmos w=4u   l=1u
+XYL1  ysense ysense gnd    gnd    sg13_lv_nmos w=1u   l=1u
+XYL2  botfree ysense gnd   gnd    sg13_lv_nmos w=1u   l=1u
+XYL3  botfree pref  vdd    vdd    sg13_lv_pmos w=2u   l=4u
 
-* fire up: nand4(raise, live, run, topfree) drives the PMOS switch
+* fire up: nand4(raise, live, arm, topfree) drives the PMOS switch
 XFU0  fireub raise  vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
 XFU1  fireub live   vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
-XFU2  fireub run    vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
+XFU2  fireub arm    vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
 XFU6  fireub topfree vdd   vdd    sg13_lv_pmos w=0.3u l=0.13u
 XFU3  fireub raise  fu1    gnd    sg13_lv_nmos w=0.6u l=0.13u
 XFU4  fu1    live   fu2    gnd    sg13_lv_nmos w=0.6u l=0.13u
-XFU5  fu2    run    fu3    gnd    sg13_lv_nmos w=0.6u l=0.13u
+XFU5  fu2    arm    fu3    gnd    sg13_lv_nmos w=0.6u l=0.13u
 XFU7  fu3    topfree gnd   gnd    sg13_lv_nmos w=0.6u l=0.13u
-* fire down: and4(lower, live, run, botfree) drives the NMOS switch
+* fire down: and4(lower, live, arm, botfree) drives the NMOS switch
 XFD0  firedb lower  vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
 XFD1  firedb live   vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
-XFD2  firedb run    vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
+XFD2  firedb arm    vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
 XFD8  firedb botfree vdd   vdd    sg13_lv_pmos w=0.3u l=0.13u
 XFD3  firedb lower  fd1    gnd    sg13_lv_nmos w=0.6u l=0.13u
 XFD4  fd1    live   fd2    gnd    sg13_lv_nmos w=0.6u l=0.13u
-XFD5  fd2    run    fd3    gnd    sg13_lv_nmos w=0.6u l=0.13u
+XFD5  fd2    arm    fd3    gnd    sg13_lv_nmos w=0.6u l=0.13u
 XFD9  fd3    botfree gnd   gnd    sg13_lv_nmos w=0.6u l=0.13u
 XFD6  fired  firedb vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
 XFD7  fired  firedb gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
@@ -226,12 +286,12 @@ XFD7  fired  firedb gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
 * ------------------------------------------------------------------------------
 * Boost drivers
 * ------------------------------------------------------------------------------
-* About 28 uA each way. The drivers have their own 1 uA references with a reservoir
-* on each gate, because the switch edges kick a shared gate far enough to
-* double the boost and upset the amplifier bias.
-XBR0  bnref  pref   vdd    vdd    sg13_lv_pmos w=2u   l=4u   m=4
+* About 28 uA each way. Each driver has a 1 uA reference with a reservoir on
+* its gate, because the switch edges kick a shared gate far enough to double
+* the boost and upset the amplifier bias.
+XBR0  bnref  vgate  vdd    vdd    sg13_lv_pmos w=2u   l=4u   m=4
 XBR1  bnref  bnref  gnd    gnd    sg13_lv_nmos w=2u   l=1u
-XBR2  bpref  ibias  gnd    gnd    sg13_lv_nmos w=2u   l=4u
+XBR2  bpref  bnref  gnd    gnd    sg13_lv_nmos w=2u   l=1u
 XBR3  bpref  bpref  vdd    vdd    sg13_lv_pmos w=4u   l=1u
 XBRC  bpref  vdd    cap_cmim w=26u l=26u
 XBRD  bnref  gnd    cap_cmim w=26u l=26u

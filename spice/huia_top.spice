@@ -13,10 +13,10 @@
 * ------------------------------------------------------------------------------
 * Controller
 * ------------------------------------------------------------------------------
-Xbias    vdd gnd ib_amp ib_vco ib_conv ib_sup         huia_bias
+Xbias    vdd gnd ib_amp ib_vco ib_clamp ib_conv ib_sup huia_bias
 Xdivider vout vfb gnd                                 huia_divider
 Xamp     vdd gnd vfb vref vctrl en flag ib_amp        huia_error_amp
-Xvco     vdd gnd vctrl ib_vco vcop vcon               huia_ring_vco
+Xvco     vdd gnd vctrl vref ib_vco ib_clamp vcop vcon huia_ring_vco
 Xconv    vdd gnd vcop vcon ib_conv clk                huia_diff_to_cmos
 Xsup     vdd gnd vin vout flag ib_sup                 huia_supervisor
 

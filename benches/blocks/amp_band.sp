@@ -12,8 +12,9 @@
 .param vsup=1.2
 
 Vdd   vdd   0     {vsup}
-Xb    vdd   0     ibamp vco conv sup huia_bias
+Xb    vdd   0     ibamp vco clamp conv sup huia_bias
 XDV   vco   vco   0 0 sg13_lv_nmos w=2u l=2u
+XDK   clamp clamp 0 0 sg13_lv_nmos w=2u l=2u
 XDC   conv  conv  0 0 sg13_lv_nmos w=2u l=2u
 XDS   sup   sup   0 0 sg13_lv_nmos w=2u l=2u
 Vfb   vfbsrc 0    0.6

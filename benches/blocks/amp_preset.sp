@@ -14,8 +14,9 @@
 
 Vdd   vdd   0     {vsup}
 Vddb  vddb  0     {vsup}
-Xb    vddb  0     ibamp vco conv sup huia_bias
+Xb    vddb  0     ibamp vco clamp conv sup huia_bias
 XDV   vco   vco   0 0 sg13_lv_nmos w=2u l=2u
+XDK   clamp clamp 0 0 sg13_lv_nmos w=2u l=2u
 XDC   conv  conv  0 0 sg13_lv_nmos w=2u l=2u
 XDS   sup   sup   0 0 sg13_lv_nmos w=2u l=2u
 

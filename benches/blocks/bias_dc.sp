@@ -13,13 +13,15 @@
 * ------------------------------------------------------------------------------
 * each output lands in a diode NMOS like the one in its consumer
 Vdd   vdd   0     {vsup}
-Xb    vdd   0     amp  vco  conv sup  huia_bias
+Xb    vdd   0     amp  vco  clamp conv sup  huia_bias
 Va    amp   amp_d 0
 Vv    vco   vco_d 0
+Vk    clamp clamp_d 0
 Vc    conv  conv_d 0
 Vs    sup   sup_d 0
 XDA   amp_d  amp_d  0 0 sg13_lv_nmos w=2u l=2u m=2
 XDV   vco_d  vco_d  0 0 sg13_lv_nmos w=2u l=2u
+XDK   clamp_d clamp_d 0 0 sg13_lv_nmos w=2u l=2u
 XDC   conv_d conv_d 0 0 sg13_lv_nmos w=2u l=2u
 XDS   sup_d  sup_d  0 0 sg13_lv_nmos w=2u l=2u
 

@@ -1,6 +1,6 @@
-* conv_points  clock duty and block currents at 1, 25, 100 and 130 MHz, tt 27 C
+* conv_points  clock duty and block currents from floor to ceiling, tt 27 C
 * ==============================================================================
-* conv_points.sp  duty cycle and supply current at four clock rates
+* conv_points.sp  duty cycle and supply current at four control points
 * ==============================================================================
 
 .lib cornerMOSlv.lib mos_tt
@@ -18,13 +18,15 @@ Vvco  vdd_vco  0 1.2
 Vconv vdd_conv 0 1.2
 Vbias vdd_bias 0 1.2
 Ivco  vdd_bias ib_vco  1u
+Iclamp vdd_bias ib_clamp 1u
+Vref  vref 0 0.6
 Iconv vdd_bias ib_conv 1u
 
 Vctrl vctrl_src 0 0.5
 Rctrl vctrl_src vctrl 10k
 Cctrl vctrl 0 1p
 
-Xvco  vdd_vco  0 vctrl ib_vco outp outn huia_ring_vco
+Xvco  vdd_vco  0 vctrl vref ib_vco ib_clamp outp outn huia_ring_vco
 Xconv vdd_conv 0 outp  outn   ib_conv clk huia_diff_to_cmos
 
 * sequencer flops and wire, estimate
@@ -34,15 +36,15 @@ Cclk  clk 0 20f
 .ic v(xvco.p1)=1.2 v(xvco.n1)=0.9
 
 .control
-* vctrl for about 1, 25, 100 and 130 MHz at 1.2 V, from vco_sweep
-set vctrls = ( 0.30 0.578 0.765 0.82 )
-set fnoms  = ( 1e6 25e6 100e6 130e6 )
+* floor, vref - 0.1 V, vref and ceiling, with rough rates from vco_corners
+set vctrls = ( 0.25 0.5 0.6 0.85 )
+set fnoms  = ( 0.8e6 8e6 26e6 93e6 )
 echo "point  vdd  vctrl  f_mhz  duty_pct  ivco_ua  iconv_ua  vctrl_ripple_mv"
 foreach vd 1.0 1.2 1.3
   alter Vvco  dc=$vd
   alter Vconv dc=$vd
   alter Vbias dc=$vd
-  let index = 0
+  let index = 1
   foreach vc $vctrls
     alter Vctrl dc=$vc
     let fnom = $fnoms[$&index]

@@ -23,9 +23,10 @@ Vdd   vdd   0     pwl(0 0 {ramp} {vsup})
 Vout  voutsrc 0   pwl(0 0 5u 0 105u 3.3 205u 0)
 Rout  voutsrc vout 100
 
-Xb    vdd   0     ibamp vco conv sup huia_bias
+Xb    vdd   0     ibamp vco clamp conv sup huia_bias
 XDA   ibamp ibamp 0 0 sg13_lv_nmos w=2u l=2u m=2
 XDV   vco   vco   0 0 sg13_lv_nmos w=2u l=2u
+XDK   clamp clamp 0 0 sg13_lv_nmos w=2u l=2u
 XDC   conv  conv  0 0 sg13_lv_nmos w=2u l=2u
 Xs    vdd   0     vin  vout flag sup huia_supervisor
 * vhi selector and amplifier gates, estimate

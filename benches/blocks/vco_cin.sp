@@ -14,12 +14,14 @@ Vvco  vdd_vco  0 1.2
 Vconv vdd_conv 0 1.2
 Vbias vdd_bias 0 1.2
 Ivco  vdd_bias ib_vco  1u
+Iclamp vdd_bias ib_clamp 1u
+Vref  vref 0 0.6
 Iconv vdd_bias ib_conv 1u
 
 * driven directly so that its current is the input current
 Vctrl vctrl 0 dc 0.5 ac 1
 
-Xvco  vdd_vco  0 vctrl ib_vco outp outn huia_ring_vco
+Xvco  vdd_vco  0 vctrl vref ib_vco ib_clamp outp outn huia_ring_vco
 Xconv vdd_conv 0 outp  outn   ib_conv clk huia_diff_to_cmos
 Cclk  clk 0 20f
 

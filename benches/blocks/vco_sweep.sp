@@ -21,6 +21,8 @@ Vbias vdd_bias 0 1.2
 
 * bias currents from the bias block
 Ivco  vdd_bias ib_vco  1u
+Iclamp vdd_bias ib_clamp 1u
+Vref  vref 0 0.6
 Iconv vdd_bias ib_conv 1u
 
 * control voltage through the amplifier output resistance
@@ -28,7 +30,7 @@ Vctrl vctrl_src 0 0.5
 Rctrl vctrl_src vctrl 10k
 Cctrl vctrl 0 1p
 
-Xvco  vdd_vco  0 vctrl ib_vco outp outn huia_ring_vco
+Xvco  vdd_vco  0 vctrl vref ib_vco ib_clamp outp outn huia_ring_vco
 Xconv vdd_conv 0 outp  outn   ib_conv clk huia_diff_to_cmos
 
 * sequencer flops and wire, estimate
