@@ -26,11 +26,13 @@ XMC1 crossx s  gnd    gnd sg13_lv_nmos w=0.75u l=1u
 XMC2 cross  s  crossx gnd sg13_lv_nmos w=3u    l=0.5u
 
 * Each source gives 0.5 of the reference, just under half of the sinks, so the
-* diodes carry the rest and hold the common mode.
-XM5  outn vbp  vdd vdd sg13_lv_pmos w=2.4u l=0.3u
-XM6  outp vbp  vdd vdd sg13_lv_pmos w=2.4u l=0.3u
-XM7  outn outn vdd vdd sg13_lv_pmos w=2.4u l=0.3u
-XM8  outp outp vdd vdd sg13_lv_pmos w=2.4u l=0.3u
+* diodes carry the rest and hold the common mode. The loads are narrow so
+* that the diode drop, and with it the swing, stays near 0.1 V at the floor
+* at ff, 85 C; at 2.4 um it fell to 50 mV and the clock duty to 40 %.
+XM5  outn vbp  vdd vdd sg13_lv_pmos w=0.8u l=0.3u
+XM6  outp vbp  vdd vdd sg13_lv_pmos w=0.8u l=0.3u
+XM7  outn outn vdd vdd sg13_lv_pmos w=0.8u l=0.3u
+XM8  outp outp vdd vdd sg13_lv_pmos w=0.8u l=0.3u
 
 * wire load, estimate
 CW1  outp gnd 1f
@@ -69,7 +71,7 @@ XRN1  rn    rn    gnd  gnd sg13_lv_nmos w=2u   l=1u
 XRN2  ib_vco rn   gnd  gnd sg13_lv_nmos w=2u   l=1u
 XML   com   ib_vco cx   gnd sg13_lv_nmos w=10u  l=0.5u
 * ceiling, the input and the replica together
-XMK2  cx    ib_clamp gnd gnd sg13_lv_nmos w=6.2u  l=2u
+XMK2  cx    ib_clamp gnd gnd sg13_lv_nmos w=5.6u  l=2u
 * ib_vco is the dominant node of the loop
 XCL   ib_vco gnd  cap_cmim w=3u l=3u
 
@@ -78,12 +80,12 @@ XMI2  vbp   vctrl ix    gnd sg13_lv_nmos w=20u  l=0.5u
 XMI1  ix    vctrl isrc  gnd sg13_lv_nmos w=10u  l=1u
 XMID  isrc  isrc  com   gnd sg13_lv_nmos w=10u  l=1u
 
-* floor, about 0.01 of the unit
-XMF   vbp   ib_clamp gnd gnd sg13_lv_nmos w=0.15u l=40u
+* floor, about 0.02 of ib_clamp
+XMF   vbp   ib_clamp gnd gnd sg13_lv_nmos w=0.15u l=25u
 
 * ring reference
-XMRP  vbp   vbp   vdd  vdd sg13_lv_pmos w=6u   l=0.3u
-XMSP  s     vbp   vdd  vdd sg13_lv_pmos w=4.8u l=0.3u
+XMRP  vbp   vbp   vdd  vdd sg13_lv_pmos w=2u   l=0.3u
+XMSP  s     vbp   vdd  vdd sg13_lv_pmos w=1.6u l=0.3u
 XMD2  s     s     sx   gnd sg13_lv_nmos w=8u   l=0.5u
 XMD1  sx    s     gnd  gnd sg13_lv_nmos w=2u   l=1u
 

@@ -16,10 +16,11 @@ set cap   = ( cap_typ cap_bcs cap_wcs )
 set temps = ( 27 0 85 )
 set vdds  = ( 1.2 1.0 1.3 )
 
-* control offsets from vref, a rough frequency guess for each, and vdd
-set offsets = ( -0.35 -0.1 0 0.25 0 0 )
-set guesses = ( 0.4e6 8e6 25e6 90e6 25e6 25e6 )
-set supply  = ( 0 0 0 0 1.0 1.3 )
+* control offsets from vref, a rough frequency guess for each, and vdd; the
+* last three are the amplifier's bottom clamps (0.215, 0.272 and 0.297 V)
+set offsets = ( -0.35 -0.1 0 0.25 0 0 -0.385 -0.328 -0.303 )
+set guesses = ( 0.4e6 8e6 25e6 90e6 25e6 25e6 0.4e6 0.4e6 0.4e6 )
+set supply  = ( 0 0 0 0 1.0 1.3 0 0 0 )
 
 echo "vco  corner  vdd  vctrl  f_mhz  duty_pct  ivco_ua  iconv_ua  ibias_ua"
 let corner = 1
@@ -36,7 +37,7 @@ while corner <= 3
   let point = 1
   let flow = 0
   let fref = 0
-  while point <= 6
+  while point <= 9
     let vctrl = 0.6 + $offsets[$&point]
     let vd = $vdds[$&corner]
     if $supply[$&point] > 0
