@@ -4,28 +4,37 @@
 # ==============================================================================
 
 import argparse
+import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "lib"))
 import deck  # noqa: E402
+import initial  # noqa: E402
 import post_step  # noqa: E402
+import settle  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
+VECTORS = ["v(vout)", "v(xdut.clk)", "v(xdut.xamp.vcz)"]
 
-def body(params, rectifier, load, enable, stop, record):
-    """Sources and transient of one run; the run writes its output and clock."""
+
+def sources(vlogic, vin, vctrl, rectifier, load, enable):
     return f"""
-.param {params}
+.param vlogic={vlogic} ic_vin={vin} ic_vout=3.0 ic_vctrl={vctrl:.4f}
 Vrect  vrect 0 {rectifier}
 Vset   iset  0 {load}
 Vensrc ensrc 0 {enable}
-.save v(vout) v(xdut.clk)
+.save {' '.join(VECTORS)}
+"""
+
+
+def fixed(record, stop):
+    return f"""
 .control
 set xtrtol=7
 set wr_singlescale
 tran 2n {stop}
-wrdata {record}.txt v(vout) v(xdut.clk)
+wrdata {record}.txt {' '.join(VECTORS)}
 rusage time
 .endc
 """
@@ -35,42 +44,58 @@ rusage time
 # Load step: settled at 1 mA, then 0.1 to 1 mA with a 10 ns edge at 3 us
 # ------------------------------------------------------------------------------
 # A packet at 0.1 mA lasts about 2 us, so the step waits for a whole packet
-# at the light load before it.
-LOAD = {
-    "settled": body("vlogic={vdd} ic_vin={vdd} ic_vout=3.0 ic_vctrl=0.57",
-                    "{vdd}", "1", "pwl(0 0 1n 0 2n {vdd})", "3u", "settled"),
-    "step": body("vlogic={vdd} ic_vin={vdd} ic_vout=3.0 ic_vctrl=0.37",
-                 "{vdd}", "pwl(0 0.1 3u 0.1 3.01u 1)", "pwl(0 0 1n 0 2n {vdd})", "10u", "step"),
-}
+# at the light load before it. The settled run extends until Cz holds still.
+
+def load_decks(corner, supply):
+    heavy = initial.control_voltage(corner, supply, 1.0)
+    light = initial.control_voltage(corner, supply, 0.1)
+    print(f"info: start at vctrl {heavy:.4f} V (1 mA) and {light:.4f} V (0.1 mA)")
+    enable = f"pwl(0 0 1n 0 2n {supply})"
+    return {
+        "settled": sources(supply, supply, heavy, supply, "1", enable)
+        + settle.control("settled", 3e-6, 1e-6, 3, 1e-6, VECTORS),
+        "step": sources(supply, supply, light, supply, "pwl(0 0.1 3u 0.1 3.01u 1)", enable)
+        + fixed("step", "10u"),
+    }
+
 
 # ------------------------------------------------------------------------------
 # Line step: settled at 1.0 V, then 1.3 to 1.0 V from 1 us to 2 us, 0.1 mA
 # ------------------------------------------------------------------------------
-# The input is set here, not by the corner, and en follows it. A packet at
-# 0.1 mA lasts about 2 us, so the settled run is 8 us and its last 6 us give
-# the final value.
-LINE = {
-    "settled": body("vlogic=1.0 ic_vin=1.0 ic_vout=3.0 ic_vctrl=0.37",
-                    "1.0", "0.1", "pwl(0 0 1n 0 2n 1.0)", "8u", "settled"),
-    "step": body("vlogic=1.15 ic_vin=1.3 ic_vout=3.0 ic_vctrl=0.37",
-                 "pwl(0 1.3 1u 1.3 2u 1.0)", "0.1", "pwl(0 0 1n 0 2n 1.3 1u 1.3 2u 1.0)", "7u", "step"),
-}
+# The input is set here, not by the corner, and en follows it. The settled
+# run's last 6 us give the final value.
+
+def line_decks(corner, supply):
+    low = initial.control_voltage(corner, 1.0, 0.1)
+    high = initial.control_voltage(corner, 1.3, 0.1)
+    print(f"info: start at vctrl {low:.4f} V (1.0 V) and {high:.4f} V (1.3 V)")
+    return {
+        "settled": sources(1.0, 1.0, low, "1.0", "0.1", "pwl(0 0 1n 0 2n 1.0)")
+        + settle.control("settled", 8e-6, 2e-6, 2, 4e-6, VECTORS),
+        "step": sources(1.15, 1.3, high, "pwl(0 1.3 1u 1.3 2u 1.0)", "0.1", "pwl(0 0 1n 0 2n 1.3 1u 1.3 2u 1.0)")
+        + fixed("step", "7u"),
+    }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("kind", choices=["load", "line"])
     arguments = parser.parse_args(argv)
-    bodies = LOAD if arguments.kind == "load" else LINE
     try:
         header, netlist, directory = deck.environment()
-        for name, body in bodies.items():
-            deck.run(name, deck.compose(f"{arguments.kind} step, {name}", header, netlist, body, settled=True), directory)
-    except MeasureError as error:
+        corner = os.environ.get("SIGNOFF_CORNER")
+        if not corner:
+            raise MeasureError("SIGNOFF_CORNER is not set; run this bench through signoff")
+        supply = float(os.environ["SIGNOFF_VDD"])
+        decks = load_decks(corner, supply) if arguments.kind == "load" else line_decks(corner, supply)
+        texts = {name: deck.compose(f"{arguments.kind} step, {name}", header, netlist, body, settled=True)
+                 for name, body in decks.items()}
+        deck.run_all(texts, directory)
+    except (MeasureError, KeyError, ValueError) as error:
         print(f"error: {error}")
         return 1
     if arguments.kind == "line":
-        extra = ["--band-share", "0.03", "--window", "6e-6", "--step", "1e-6"]
+        extra = ["--band-share", "0.03", "--window", "6e-6", "--span", "4e-6", "--step", "1e-6"]
     else:
         extra = ["--step", "3e-6"]
     return post_step.main([arguments.kind, "--directory", str(directory)] + extra)

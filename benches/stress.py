@@ -4,12 +4,14 @@
 # ==============================================================================
 
 import math
+import os
 import pathlib
 import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "lib"))
 import deck  # noqa: E402
+import initial  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -38,7 +40,7 @@ Vensrc ensrc 0 pwl(0 0 1n {vdd})
     "reenable": dict(
         settled=True,
         sources="""
-.param vlogic={vdd} ic_vin={vdd} ic_vout=3.0 ic_vctrl=0.37
+.param vlogic={vdd} ic_vin={vdd} ic_vout=3.0 ic_vctrl={light}
 Vrect  vrect 0 {vdd}
 Vset   iset  0 0.1
 Vensrc ensrc 0 pwl(0 0 1n 0 2n {vdd} 0.5u {vdd} 0.501u 0 2.5u 0 2.501u {vdd})
@@ -48,7 +50,7 @@ Vensrc ensrc 0 pwl(0 0 1n 0 2n {vdd} 0.5u {vdd} 0.501u 0 2.5u 0 2.501u {vdd})
     "unload": dict(
         settled=True,
         sources="""
-.param vlogic={vdd} ic_vin={vdd} ic_vout=3.0 ic_vctrl=0.57
+.param vlogic={vdd} ic_vin={vdd} ic_vout=3.0 ic_vctrl={heavy}
 Vrect  vrect 0 {vdd}
 Vset   iset  0 pwl(0 1 1u 1 1.01u 0.1)
 Vensrc ensrc 0 pwl(0 0 1n 0 2n {vdd})
@@ -73,9 +75,10 @@ def vector(node):
     return "0" if node == "0" else f"v({node})"
 
 
-def body(scenario, devices):
+def body(scenario, devices, starts):
     nodes = sorted({node for device in devices for node in device[2:] if node != "0"})
-    lines = [scenario["sources"], ".save " + " ".join(f"v({node})" for node in nodes), ".control", "set xtrtol=7"]
+    sources = scenario["sources"].replace("{light}", f"{starts[0]:.4f}").replace("{heavy}", f"{starts[1]:.4f}")
+    lines = [sources, ".save " + " ".join(f"v({node})" for node in nodes), ".control", "set xtrtol=7"]
     lines += [f"tran 2n {scenario['stop']}", "rusage time"]
     for device, _, *terminals in devices:
         for pair, first, second in PAIRS:
@@ -114,10 +117,16 @@ def main():
     try:
         header, netlist, directory = deck.environment()
         devices = device_list(netlist)
+        corner = os.environ.get("SIGNOFF_CORNER")
+        if not corner:
+            raise MeasureError("SIGNOFF_CORNER is not set; run this bench through signoff")
+        supply = float(os.environ["SIGNOFF_VDD"])
+        starts = (initial.control_voltage(corner, supply, 0.1), initial.control_voltage(corner, supply, 1.0))
+        print(f"info: settled scenarios start at vctrl {starts[0]:.4f} V (0.1 mA) and {starts[1]:.4f} V (1 mA)")
         flavour = {device[0]: device[1] for device in devices}
         worst = {}
         texts = {
-            f"stress_{name}": deck.compose(f"stress, {name}", header, netlist, body(scenario, devices), settled=scenario["settled"])
+            f"stress_{name}": deck.compose(f"stress, {name}", header, netlist, body(scenario, devices, starts), settled=scenario["settled"])
             for name, scenario in SCENARIOS.items()
         }
         outputs = deck.run_all(texts, directory)
@@ -133,7 +142,7 @@ def main():
             print(f"info: worst {kind} device {device}, {worst[device][2]}, {volts:.3f} V")
         print(measure.figure("hv_peak_v", summary["hv"][1]))
         print(measure.figure("lv_peak_v", summary["lv"][1]))
-    except (MeasureError, OSError) as error:
+    except (MeasureError, OSError, KeyError, ValueError) as error:
         print(f"error: {error}")
         return 1
     return 0

@@ -143,16 +143,19 @@ XSP1  vctrl  run    vref   vdd    sg13_lv_pmos w=1u   l=0.5u
 * ------------------------------------------------------------------------------
 * Release hold-off
 * ------------------------------------------------------------------------------
-* For 0.2 to 0.6 us after flag rises the boost stays off and its timer stays
-* reset, so the linear path puts vctrl on the top clamp first and the clamp
-* then blocks a raise step. An en-low preset does not restart the hold-off,
-* so a settled start is armed at once.
+* After flag rises the boost stays off and its timer stays reset until the
+* output has first come up to the band, and 0.1 to 0.3 us longer. The hold
+* capacitor charges only while no raise is asked for, so the climb to the
+* band runs on the linear path and the top clamp, and the boost comes live
+* with a full timer in time to stop the overshoot. An en-low preset does not
+* restart the hold-off, so a settled start is armed at once.
 XHB0  flagb  flag   vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
 XHB1  flagb  flag   gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
 XHI0  hsrc   pref   vdd    vdd    sg13_lv_pmos w=2u   l=4u
-XHI1  settle flagb  hsrc   vdd    sg13_lv_pmos w=0.3u l=0.13u
+XHI1  hmid   flagb  hsrc   vdd    sg13_lv_pmos w=0.3u l=0.13u
+XHI3  settle raise  hmid   vdd    sg13_lv_pmos w=0.3u l=0.13u
 XHI2  settle flagb  gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
-XCH   settle gnd    cap_cmim w=16u l=16u
+XCH   settle gnd    cap_cmim w=10u l=10u
 * threshold detector, 50 nA load
 XHD0  hold   settle gnd    gnd    sg13_lv_nmos w=0.3u l=2u
 XHD1  hold   pref   vdd    vdd    sg13_lv_pmos w=0.4u l=4u
@@ -227,13 +230,20 @@ XAI1  inband any    gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
 * the threshold of XTD0, and it only bleeds back (about 6 us for a full step)
 * while the error is inside the band. Step = (Iboost/Icharge) (Ct/Cz) Vth, so it does
 * not depend on the reference current; move it by Ct.
+* The timer charges only on a side whose tap is still free. While Cz rests on
+* the top tap after start-up the output climbs with the error outside the
+* band for microseconds, and a timer run out by then left no boost to stop
+* the overshoot.
 XTI0  chsrc  vgate  vdd    vdd    sg13_lv_pmos w=2u   l=4u   m=4
-XTI1  timer  inband chsrc  vdd    sg13_lv_pmos w=0.3u l=0.13u
+XTI1  timer  riseb  chup   vdd    sg13_lv_pmos w=0.3u l=0.13u
+XTI6  chup   topheld chsrc vdd    sg13_lv_pmos w=0.3u l=0.13u
+XTI7  timer  fallb  chdn   vdd    sg13_lv_pmos w=0.3u l=0.13u
+XTI8  chdn   botheld chsrc vdd    sg13_lv_pmos w=0.3u l=0.13u
 XTI2  timer  inband bleed  gnd    sg13_lv_nmos w=0.3u l=0.13u
 XTI3  bleed  ibias  gnd    gnd    sg13_lv_nmos w=0.3u l=20u
 XTI4  timer  armb   gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
 XTI5  timer  timer  gnd    gnd    sg13_lv_nmos w=1u   l=2u
-XCT   timer  gnd    cap_cmim w=32u l=32u
+XCT   timer  gnd    cap_cmim w=27u l=27u
 * threshold detector, 50 nA load
 XTD0  armed  timer  gnd    gnd    sg13_lv_nmos w=0.3u l=2u
 XTD1  armed  pref   vdd    vdd    sg13_lv_pmos w=0.4u l=4u
@@ -261,6 +271,8 @@ XYP2  gnd    low    ytail  vdd    sg13_lv_pmos w=4u   l=1u
 XYL1  ysense ysense gnd    gnd    sg13_lv_nmos w=1u   l=1u
 XYL2  botfree ysense gnd   gnd    sg13_lv_nmos w=1u   l=1u
 XYL3  botfree pref  vdd    vdd    sg13_lv_pmos w=2u   l=4u
+XYI0  botheld botfree vdd  vdd    sg13_lv_pmos w=0.3u l=0.13u
+XYI1  botheld botfree gnd  gnd    sg13_lv_nmos w=0.3u l=0.13u
 
 * fire up: nand4(raise, live, arm, topfree) drives the PMOS switch
 XFU0  fireub raise  vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u

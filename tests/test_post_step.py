@@ -12,15 +12,17 @@ import post_step
 PERIOD = 40e-9
 
 
-def write(path, time, vout):
+def write(path, time, vout, vcz=None):
     clock = np.where((time % PERIOD) < PERIOD / 2, 1.2, 0.0)
-    np.savetxt(path, np.column_stack([time, vout, clock]))
+    if vcz is None:
+        vcz = np.full_like(time, 0.55)
+    np.savetxt(path, np.column_stack([time, vout, clock, vcz]))
 
 
-def settled_record(path, level=3.0, ripple=0.02, slope=0.0):
+def settled_record(path, level=3.0, ripple=0.02, slope=0.0, cz_slope=0.0):
     time = np.arange(0.0, 3e-6, 0.5e-9)
     vout = level + slope * time + 0.5 * ripple * np.sin(2 * math.pi * time / (4 * PERIOD))
-    write(path, time, vout)
+    write(path, time, vout, 0.55 + cz_slope * time)
 
 
 def step_record(path, depth=0.2, tau=1e-6, final=3.0, start=2.98):
@@ -61,19 +63,33 @@ def test_settling_is_judged_against_the_settled_run(tmp_path, capsys):
     assert "lower bound" in out
 
 
-def test_drifting_settled_run_gives_no_final_value(tmp_path, capsys):
-    settled_record(tmp_path / "settled.txt", slope=2e4)
+def test_settled_run_with_cz_still_moving_fails(tmp_path, capsys):
+    # 2 mV/us on Cz leaves about 33 mV of output error to come
+    settled_record(tmp_path / "settled.txt", cz_slope=2e3)
+    step_record(tmp_path / "step.txt")
+    assert post_step.main(["load", "--directory", str(tmp_path)]) == 1
+    values, out = figures(capsys)
+    assert "not settled" in out
+    assert not values
+
+
+def test_settled_run_with_cz_still_moving_down_fails(tmp_path, capsys):
+    settled_record(tmp_path / "settled.txt", cz_slope=-2e3)
+    step_record(tmp_path / "step.txt")
+    assert post_step.main(["load", "--directory", str(tmp_path)]) == 1
+    assert "not settled" in capsys.readouterr().out
+
+
+def test_settled_run_with_cz_barely_moving_passes(tmp_path, capsys):
+    settled_record(tmp_path / "settled.txt", cz_slope=2e2)
     step_record(tmp_path / "step.txt")
     assert post_step.main(["load", "--directory", str(tmp_path)]) == 0
-    values, out = figures(capsys)
-    assert "drifts" in out
-    assert values["settle_us"] == pytest.approx(7.0, abs=0.01)
 
 
 def test_line_settling_uses_a_share_of_the_final_value(tmp_path, capsys):
     settled_record(tmp_path / "settled.txt")
     step_record(tmp_path / "step.txt", depth=0.3, tau=1e-6)
-    assert post_step.main(["line", "--directory", str(tmp_path), "--band-share", "0.03"]) == 0
+    assert post_step.main(["line", "--directory", str(tmp_path), "--band-share", "0.03", "--window", "2e-6"]) == 0
     values, _ = figures(capsys)
     assert values["settle_us"] == pytest.approx(math.log(0.3 / 0.09), abs=0.1)
 
@@ -86,5 +102,5 @@ def test_missing_record_fails(tmp_path, capsys):
 
 def test_garbled_record_fails(tmp_path, capsys):
     settled_record(tmp_path / "settled.txt")
-    (tmp_path / "step.txt").write_text("0 3.0 1.2\nnot a number\n")
+    (tmp_path / "step.txt").write_text("0 3.0 1.2 0.55\nnot a number\n")
     assert post_step.main(["load", "--directory", str(tmp_path)]) == 1

@@ -65,7 +65,8 @@ def test_no_output_peak_fails():
 
 
 def test_the_deck_measures_every_pair_of_every_device():
-    text = stress.body(stress.SCENARIOS["unload"], DEVICES)
+    text = stress.body(stress.SCENARIOS["unload"], DEVICES, (0.41, 0.59))
+    assert "ic_vctrl=0.5900" in text
     assert text.count("echo peak") == 8
     assert "vecmax(abs(v(b) - v(c)))" in text
     assert "echo peak xdut.m2 gb 0" not in text

@@ -48,34 +48,70 @@ def compose(title, header, netlist, body, settled=False):
     return "\n".join(lines)
 
 
+# A run that stops is rerun once with a shorter maximum step, which moves the
+# time points off the coincidence of a step with a d_cosim output event that
+# stopped the load step at typical (timestep 2.5e-21 s). Both logs are kept,
+# and a stop of the rerun fails the bench.
+RERUN_MAXSTEP = "1.9n"
+STOPPED = re.compile(r"Timestep too small|simulation\(s\) aborted")
+
+
+def rerun_text(text):
+    changed, count = re.subn(r"^tran (\S+) (\S+)$", rf"tran \1 \2 0 {RERUN_MAXSTEP}", text, flags=re.M)
+    if count != 1:
+        raise MeasureError("the deck has no single tran line to rerun")
+    return changed
+
+
 def run(name, text, directory):
     """Run one deck in batch mode and return its log; a failed run raises."""
     return run_all({name: text}, directory)[name]
 
 
+def start(name, text, directory):
+    path = directory / f"{name}.sp"
+    path.write_text(text)
+    handle = open(directory / f"{name}.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=directory, stdout=handle, stderr=subprocess.STDOUT)
+    return process, handle
+
+
+def finish(name, process, handle, directory):
+    """Log text and whether the run stopped; other failures raise."""
+    code = process.wait()
+    handle.close()
+    log = directory / f"{name}.log"
+    output = log.read_text()
+    stopped = bool(STOPPED.search(output))
+    if not stopped and (code != 0 or re.search(r"^Error", output, re.M)):
+        raise MeasureError(f"{name}: ngspice failed, see {log}")
+    match = re.search(r"Total analysis time \(seconds\) = (\S+)", output)
+    if match:
+        print(f"info: {name}: ngspice analysis time {float(match.group(1)):.1f} s")
+    return output, stopped
+
+
 def run_all(decks, directory):
     """Run several decks side by side, one ngspice process each; any failure raises."""
-    started = {}
-    for name, text in decks.items():
-        path = directory / f"{name}.sp"
-        path.write_text(text)
-        handle = open(directory / f"{name}.log", "w")
-        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=directory, stdout=handle, stderr=subprocess.STDOUT)
-        started[name] = (process, handle)
+    started = {name: start(name, text, directory) for name, text in decks.items()}
     outputs = {}
-    failed = []
+    again = {}
     for name, (process, handle) in started.items():
-        code = process.wait()
-        handle.close()
-        log = directory / f"{name}.log"
-        output = log.read_text()
-        if code != 0 or re.search(r"^Error|simulation\(s\) aborted|Timestep too small", output, re.M):
-            failed.append(f"{name}: ngspice failed, see {log}")
-            continue
-        match = re.search(r"Total analysis time \(seconds\) = (\S+)", output)
-        if match:
-            print(f"info: {name}: ngspice analysis time {float(match.group(1)):.1f} s")
-        outputs[name] = output
+        output, stopped = finish(name, process, handle, directory)
+        if stopped:
+            where = re.search(r"Timestep too small; time = (\S+),", output)
+            print(f"info: {name}: stopped at {where.group(1) if where else 'an unrecorded time'} s; "
+                  f"rerun once with a {RERUN_MAXSTEP} maximum step, log {name}.rerun.log")
+            again[name] = start(f"{name}.rerun", rerun_text(decks[name]), directory)
+        else:
+            outputs[name] = output
+    failed = []
+    for name, (process, handle) in again.items():
+        output, stopped = finish(f"{name}.rerun", process, handle, directory)
+        if stopped:
+            failed.append(f"{name}: stopped again in the rerun, see {name}.rerun.log")
+        else:
+            outputs[name] = output
     if failed:
         raise MeasureError("; ".join(failed))
     return outputs

@@ -12,9 +12,10 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import settle  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-DRIFT_LIMIT_V = 0.010
+NAMES = ["vout", "clk", "vcz"]
 
 
 def clock_level(columns):
@@ -35,17 +36,26 @@ def packet_before(columns, t_step):
     return measure.window_mean(columns["time"], columns["vout"], edges[-5], edges[-1])
 
 
-def final_value(path, window):
-    """Packet-averaged output of the settled run over its last window, with its drift."""
-    columns = measure.read_wrdata(path, ["vout", "clk"])
+def final_value(path, window, span):
+    """Packet-averaged output of the settled run over its last window; a run still moving fails."""
+    columns = measure.read_wrdata(path, NAMES)
+    error, slope = settle.residual(columns["time"], columns["vcz"], span)
+    if abs(error) > settle.RESIDUAL_V:
+        raise MeasureError(f"{path.name}: not settled, Cz moves {slope:.3g} V/s at the end, "
+                           f"{error * 1e3:.1f} mV of output error still to come")
     centres, means = averaged(columns)
     stop = centres[-1]
     start = stop - window
     inside = centres >= start
     if np.count_nonzero(inside) < 6:
         raise MeasureError(f"{path}: too few packets in the last {window:.3g} s")
-    change = measure.drift(centres, means, start, stop)
-    return float(np.mean(means[inside])), change, columns
+    return float(np.mean(means[inside])), error, columns
+
+
+def before_step(columns, t_step, span):
+    """Output error still to come from the Cz slope over the span before the step."""
+    inside = columns["time"] <= t_step
+    return settle.residual(columns["time"][inside], columns["vcz"][inside], span)
 
 
 def main(argv=None):
@@ -56,26 +66,24 @@ def main(argv=None):
     parser.add_argument("--window", type=float, default=1e-6)
     parser.add_argument("--band", type=float, default=0.030)
     parser.add_argument("--band-share", type=float, default=None)
+    parser.add_argument("--span", type=float, default=1e-6)
     arguments = parser.parse_args(argv)
     directory = pathlib.Path(arguments.directory)
 
     try:
-        final, change, settled = final_value(directory / "settled.txt", arguments.window)
-        step = measure.read_wrdata(directory / "step.txt", ["vout", "clk"])
+        final, error, settled = final_value(directory / "settled.txt", arguments.window, arguments.span)
+        step = measure.read_wrdata(directory / "step.txt", NAMES)
+        early, _ = before_step(step, arguments.step, min(arguments.span, arguments.step / 2))
         centres, means = averaged(step)
         band = arguments.band if arguments.band_share is None else arguments.band_share * final
-        record_after = float(step["time"][-1] - arguments.step)
-        print(f"info: final value {final:.4f} V from the settled run, drift {change * 1e3:.2f} mV")
-        if abs(change) > DRIFT_LIMIT_V:
-            print(f"info: the settled run drifts by more than {DRIFT_LIMIT_V * 1e3:.0f} mV, so it gives no final value; "
-                  "settle_us is the record length after the step, a lower bound")
-            settle = record_after
-        else:
-            try:
-                settle = measure.settle_time(centres, means, arguments.step, final, band)
-            except MeasureError as error:
-                print(f"info: {error}; settle_us is the record length after the step, a lower bound")
-                settle = record_after
+        print(f"info: final value {final:.4f} V from the settled run, "
+              f"output error still to come {error * 1e3:+.2f} mV")
+        print(f"info: before the step, output error still to come {early * 1e3:+.2f} mV")
+        try:
+            settling = measure.settle_time(centres, means, arguments.step, final, band)
+        except MeasureError as error:
+            print(f"info: {error}; settle_us is the record length after the step, a lower bound")
+            settling = float(step["time"][-1] - arguments.step)
 
         if arguments.kind == "load":
             before = packet_before(step, arguments.step)
@@ -84,11 +92,11 @@ def main(argv=None):
             ripple = measure.ripple(settled["time"], settled["vout"], tail - arguments.window, tail)
             held = measure.window_mean(step["time"], step["vout"], step["time"][-1] - arguments.window, step["time"][-1])
             print(measure.figure("droop_mv", droop * 1e3))
-            print(measure.figure("settle_us", settle * 1e6))
+            print(measure.figure("settle_us", settling * 1e6))
             print(measure.figure("ripple_mv", ripple * 1e3))
             print(measure.figure("vout_1ma_v", held, digits=5))
         else:
-            print(measure.figure("settle_us", settle * 1e6))
+            print(measure.figure("settle_us", settling * 1e6))
     except MeasureError as error:
         print(f"error: {error}")
         return 1

@@ -1,0 +1,66 @@
+# ==============================================================================
+# initial.py  settled control voltage of each corner
+# ==============================================================================
+# The settled benches start vctrl and Cz where the loop will hold them, so
+# that the integrator has little left to remove. The VCO runs at
+# F_REF exp((vctrl - vref)/VK), and the clock that the pump needs for a load
+# comes from its net current against clk into 3.0 V at the corner's supply.
+# Both tables are block-bench figures of each corner. At another input the
+# load is scaled by the headroom 4 vin - vout of the two stages.
+
+import math
+
+from measure import MeasureError
+
+VREF = 0.6
+VOUT = 3.0
+
+# VCO: clk at vctrl = vref (Hz) and volts per e-fold, vco_corners.sp
+VCO = {
+    "typical":   dict(f_ref=25.2e6, vk=0.082),
+    "slow_cold": dict(f_ref=21.8e6, vk=0.072),
+    "fast_hot":  dict(f_ref=31.9e6, vk=0.108),
+}
+
+# Pump: supply (V) and net current into 3.0 V (mA) against clk (Hz), core_pump.sp
+PUMP = {
+    "typical":   (1.2, [(2e6, 0.086), (5e6, 0.220), (10e6, 0.444), (20e6, 0.888), (40e6, 1.589)]),
+    "slow_cold": (1.0, [(2e6, 0.029), (5e6, 0.077), (10e6, 0.156), (20e6, 0.310), (40e6, 0.411)]),
+    "fast_hot":  (1.3, [(2e6, 0.122), (5e6, 0.312), (10e6, 0.630), (20e6, 1.257), (40e6, 2.254)]),
+}
+
+
+def headroom(vin):
+    """Open-circuit output less the regulated one."""
+    room = 4 * vin - VOUT
+    if room <= 0:
+        raise MeasureError(f"no headroom at {vin} V input")
+    return room
+
+
+def needed_clock(corner, vin, load_ma):
+    """clk at which the pump's net current equals the load, log-interpolated."""
+    try:
+        supply, points = PUMP[corner]
+    except KeyError as error:
+        raise MeasureError(f"no pump table for corner {corner}") from error
+    scaled = load_ma * headroom(supply) / headroom(vin)
+    f0, i0 = points[0]
+    if 0 < scaled < i0:
+        # below the table the packets no longer overlap, so current goes as clk
+        return f0 * scaled / i0
+    for (f0, i0), (f1, i1) in zip(points, points[1:]):
+        if i0 <= scaled <= i1:
+            share = math.log(scaled / i0) / math.log(i1 / i0)
+            return math.exp(math.log(f0) + share * math.log(f1 / f0))
+    # above the table the loop runs at its ceiling, where the start is a guess
+    return points[-1][0]
+
+
+def control_voltage(corner, vin, load_ma):
+    """vctrl of the settled loop, from the VCO's exponential relation."""
+    try:
+        vco = VCO[corner]
+    except KeyError as error:
+        raise MeasureError(f"no VCO table for corner {corner}") from error
+    return VREF + vco["vk"] * math.log(needed_clock(corner, vin, load_ma) / vco["f_ref"])

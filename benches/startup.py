@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# startup.py  start-up from an empty output at 0.5 mA
+# ==============================================================================
+
+import os
+import pathlib
+import re
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "lib"))
+import deck  # noqa: E402
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+# The record ends 2 us after the output first enters the band, and the figure
+# is the mean of its last microsecond. A start-up that never reaches the band
+# ends at 30 us, and the figure is then the mean of 29 to 30 us.
+BODY = """
+.param vlogic={supply}
+
+* en and the rectifier rise together
+Vrect    vrect 0 pwl(0 0 1u {supply})
+Vset     iset  0 0.5
+Vensrc   ensrc 0 pwl(0 0 1n {supply})
+
+* VCO unbalanced, everything else empty
+.ic v(xdut.vcop)=0.1 v(xdut.vcon)=0
+
+.save v(vout) v(xdut.clk) v(xdut.flag) v(xdut.vctrl)
+
+.control
+set wr_singlescale
+set xtrtol=7
+stop when v(vout) > 2.91
+tran 2n 30u
+let tenter = time[length(time) - 1]
+if tenter < 29.9u
+  echo "startup: output enters the band at $&tenter s"
+  let tfinal = tenter + 2u
+  delete all
+  stop when time > $&tfinal
+  resume
+else
+  echo "startup: output never enters the band in 30 us"
+end
+let tend = time[length(time) - 1]
+let tmean = tend - 1u
+meas tran vout_v avg v(vout) from=$&tmean to=$&tend
+meas tran vout_peak max v(vout)
+meas tran flag_at when v(xdut.flag)=0.6 rise=1
+wrdata startup.txt v(vout) v(xdut.flag) v(xdut.vctrl)
+rusage time
+.endc
+"""
+
+
+def value(log, name):
+    match = re.search(rf"^{name}\s+=\s+(\S+)", log, re.M)
+    if not match:
+        raise MeasureError(f"the start-up log has no {name}")
+    return float(match.group(1))
+
+
+def main():
+    try:
+        header, netlist, directory = deck.environment()
+        supply = float(os.environ["SIGNOFF_VDD"])
+        text = deck.compose("start-up from an empty output at 0.5 mA", header, netlist, BODY.format(supply=supply))
+        log = deck.run("startup", text, directory)
+        for line in log.splitlines():
+            if line.startswith("startup:"):
+                print(f"info: {line[9:]}")
+        print(f"info: output peak {value(log, 'vout_peak'):.4f} V")
+        if re.search(r"^flag_at\s+=", log, re.M):
+            print(f"info: flag rises at {value(log, 'flag_at') * 1e6:.3f} us")
+        else:
+            print("info: flag never rises")
+        print(measure.figure("vout_v", value(log, "vout_v"), digits=5))
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"error: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
