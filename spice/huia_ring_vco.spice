@@ -27,8 +27,9 @@ XMC2 cross  s  crossx gnd sg13_lv_nmos w=3u    l=0.5u
 
 * Each source gives 0.5 of the reference, just under half of the sinks, so the
 * diodes carry the rest and hold the common mode. The loads are narrow so
-* that the diode drop, and with it the swing, stays near 0.1 V at the floor
-* at ff, 85 C; at 2.4 um it fell to 50 mV and the clock duty to 40 %.
+* that the diode drop, and with it the swing, stays near 0.1 V at the bottom
+* of the range at ff, 85 C; at 2.4 um it fell to 50 mV and the clock duty to
+* 40 %.
 XM5  outn vbp  vdd vdd sg13_lv_pmos w=0.8u l=0.3u
 XM6  outp vbp  vdd vdd sg13_lv_pmos w=0.8u l=0.3u
 XM7  outn outn vdd vdd sg13_lv_pmos w=0.8u l=0.3u
@@ -52,7 +53,7 @@ CW2  outn gnd 1f
 * XML draws its current through XMK2, a copy of ib_clamp scaled to the ceiling.
 * Once the input device asks for more, ib_vco runs up to vdd, com rises, and the
 * replica hands its share to the input device, so the sum stays at the ceiling.
-* XMF adds a fixed floor beside the input device.
+* At the bottom of the range the ring stops on a small sink from ib_clamp.
 
 .subckt huia_ring_vco vdd gnd vctrl vref ib_vco ib_clamp outp outn
 
@@ -80,8 +81,18 @@ XMI2  vbp   vctrl ix    gnd sg13_lv_nmos w=20u  l=0.5u
 XMI1  ix    vctrl isrc  gnd sg13_lv_nmos w=10u  l=1u
 XMID  isrc  isrc  com   gnd sg13_lv_nmos w=10u  l=1u
 
-* floor, about 0.02 of ib_clamp
-XMF   vbp   ib_clamp gnd gnd sg13_lv_nmos w=0.15u l=25u
+* Stop sink on p1. The ring gets no running floor because at ff, 85 C its
+* diode loads drop under 0.1 V at a few nA, the load sources leave saturation
+* and the clock stays near 2 MHz until the swing collapses. Instead XMF pulls
+* a small part of ib_clamp from p1 through the diode XMP, less the copy of the
+* ring current in XMG. Above the stop XMG wins, stop rises to vdd and XMP is
+* off, so the running ring sees no imbalance. Below it p1 is held low, the ring
+* halts in a full-swing state with clk low, and its first edge on restart is
+* a full one. XMG is four times XMRP so that the sink fades out just above
+* the stop. At twice XMRP the duty fell to 18 % there at typical.
+XMF   stop  ib_clamp gnd   gnd sg13_lv_nmos w=0.15u l=8u
+XMG   stop  vbp   vdd   vdd sg13_lv_pmos w=8u   l=0.3u
+XMP   p1    p1    stop  gnd sg13_lv_nmos w=0.3u l=0.3u
 
 * ring reference
 XMRP  vbp   vbp   vdd  vdd sg13_lv_pmos w=2u   l=0.3u
