@@ -33,18 +33,20 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    benches became command benches that run their settled and step decks one
    after the other (``benches/step.py``).
 
-1.4 Transient stopped with a timestep too small, cause unrecorded (open)
-   Whole-converter runs stop at times that move with any change of the
-   bridges or options, with no trouble node named. d_cosim can't abandon a
-   step, and it cuts ngspice's step back to the sequencer's output time when
-   that lies further back than its delay. Its delay is now 3 ns, above the
-   decks' 2 ns step, and the sequencer bridges have 300 ps delays and 500 ps
-   edges. That let the regulation runs at both corners through, and the
-   looser abstol and chgtol cost no time. Runs of start-up, efficiency, the
-   corner load steps and stress still stop (``signoff/pending``). PSP and
-   r3_cmc devices under OSDI name no trouble node either, so a device that
-   fails to converge is not ruled out. The next step is a rerun with another
-   integration method when a run stops, and a search for the device.
+1.4 Transient stopped with a timestep too small
+   Whole-converter runs stopped at times that moved with any change of the
+   bridges or options. Two causes were found. The first was the clock
+   converter's NOR latch, which regenerated within one step until Newton
+   carried its nodes to kilovolts and a PSP device returned NaN (review item
+   RV9). The converter has no positive feedback now. The second remained
+   after that: the load step's step run at typical stopped at 9.95274 us
+   with a 2.5e-21 s step, about 4 ns after a clk edge, with every saved
+   analog node still, so the stop sat on a d_cosim output event and not in
+   a device. The same deck ran through with a 1.9 ns maximum step, and with
+   a 3.1 ns d_cosim delay. A run that stops is therefore rerun once with a
+   1.9 ns maximum step, both logs are kept, and a stop in the rerun fails
+   the bench. The comparison of that setting against the tight reference
+   (reltol 1e-4) at each corner has not been run.
 
 1.5 Settling measured on too short a record at 0.1 mA
    A packet at 0.1 mA lasts about 2 us, so a 1 us window before the load
@@ -116,16 +118,38 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    rppd, and the boost runs from a vref over rppd reference (about 20 %
    spread).
 
+2.12 Boost timer spent during the start-up climb
+   The timer charged whenever the error lay outside the band, also while the
+   raise boost was blocked because Cz sat near the top tap. By the time the
+   output passed 3.0 V the timer had run out, no lower boost was left, and
+   the typical start-up stood at 3.118 V 2 us after entering the band. The
+   timer now charges only on a side whose tap is free and only while armed,
+   and the hold-off after the flag lasts until no raise is asked for, so
+   the boost comes live with a full timer as the output reaches the band.
+
+2.13 Boost step mismatched to the corners (open at fast_hot)
+   The step of 0.27 V on Cz at typical overshot the 0.1 to 1 mA step by a
+   factor of 1.4 in clock, the output rose to 3.06 V, and settling took
+   5.45 us. A smaller timer capacitor (27 um square) gives about 0.19 V and
+   2.28 us at typical. At fast_hot the same step moves the clock only four
+   times against the ten needed, and the output was still at 2.92 V at the
+   end of the record, because the timer re-arms only inside the band. A
+   timer that bleeds all the time, which leaves a trickle of boost while the
+   error outlasts the step, was tried and hunted at typical (the raise
+   trickle carried Cz 60 mV past its target and the lower step then
+   undershot), so it was taken out again. A step that follows Vk over the
+   corners is the next attempt.
+
 3 VCO and converter
 -------------------
 
-3.1 Frequency against vctrl moves about 250 times across corners (open)
-   At vctrl = 0.3 V the clock is 0.066 MHz at ss, 0 C and 16.4 MHz at ff,
-   85 C. vctrl is referenced to gnd through a weak-inversion gate, so
-   threshold and kT/q shifts land in the exponent. At ff, 85 C a 0.72 V clamp
-   gives about 180 MHz, above the 125 MHz allowed. The clamps and preset must
-   track the VCO's own V-to-I device, or the VCO must be referenced to a
-   tracking bias.
+3.1 Frequency against vctrl moved about 250 times across corners
+   At vctrl = 0.3 V the clock was 0.066 MHz at ss, 0 C and 16.4 MHz at ff,
+   85 C, because vctrl was referenced to gnd through a weak-inversion gate,
+   so threshold and kT/q shifts landed in the exponent. The V-to-I is now
+   referenced to a replica on vref that carries a bias current, and the
+   clock at vctrl = vref is 24.4, 21.3 and 30.8 MHz (typical, slow_cold,
+   fast_hot) on the block bench.
 
 3.2 Frequency followed vdd by 13 to 19 %
    A 1 um sink in weak inversion moves by about 8 % per 100 mV of drain
@@ -159,19 +183,43 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    Vk came out near 220 mV. Fixed by draining the replica into a PMOS diode
    like the input device's and comparing a mirrored copy with the unit.
 
-3.9 Clamp frequencies follow the bias unit (open)
+3.9 Clamp frequencies followed the bias unit
    Current clamps made from the rppd unit spread 2.3 times between
-   slow_cold and fast_hot (ceiling 62.7 and 144.7 MHz), so 125 MHz at
-   fast_hot and 60 MHz or more at slow_cold can't both be met. Vk also
-   reaches 111 mV at 85 C, so the floor at fast_hot is 2.98 MHz against
-   0.7 MHz. A ceiling and replica reference with a Vgs over R share, flat
-   over temperature and resistor corner, is the next step.
+   slow_cold and fast_hot (ceiling 62.7 and 144.7 MHz), because the unit
+   is n Vt ln 8 over an rppd resistor. A Vgs over rppd branch fed from the
+   unit now supplies ib_vco and most of ib_clamp. It falls where the unit
+   rises, and the ceiling spreads 1.5 times (73.7 to 112.2 MHz).
 
 3.10 Bias start-up branch left on at ss, 0 C, 1.3 V
    XS2 (1/1 um) could not hold su low against XS1, so XS3 fed 0.15 uA into
    the core and the unit rose 40 % from 1.0 to 1.3 V at that crossing. A
-   stronger XS2 (8/0.5 um) and a 40 um XS1 hold su below 3 mV. This fix
-   belongs to the set of 5.1 and is not landed yet.
+   stronger XS2 (8/0.5 um) and a 40 um XS1 hold su below 3 mV.
+
+3.11 Ring swing collapsed at the fast_hot floor
+   With 2.4 um PMOS loads the diode drop at about 17 nA of ring current at
+   ff, 85 C was under 50 mV, so the converter ran linear and the duty cycle
+   fell to 40 %. Loads of 0.8 um keep about 0.1 V of swing.
+
+3.12 Clock floor near 2 to 3 MHz at ff, 85 C
+   The diode loads drop under 0.1 V at nA currents, so the swing falls with
+   the current and the frequency stays flat, and below about 4 nA the ring
+   dies on a collapsed swing. The pump then delivered more than 0.1 mA at
+   the bottom clamp. The ring now has no running floor: a sink from
+   ib_clamp, less four times a copy of the ring current, holds p1 low below
+   a set current, so the ring halts in a full-swing state with clk low and
+   restarts with a full edge. Light loads at fast_hot are regulated in
+   bursts.
+
+3.13 A fixed stop sink skewed the duty cycle
+   A constant 5 nA sink on p1 slowed its rise at every current, and the
+   duty cycle reached 32 % at fast_hot over the last octave above the stop.
+   Subtracting four times the ring reference current makes the sink zero
+   just above the stop (twice was not enough at typical).
+
+3.14 A capacitor corner in the bias broke its own benches
+   The first compensation capacitor of the Vgs over R branch was a
+   cap_cmim, and the bias benches that load no capacitor corner stopped
+   with an unknown subcircuit. It is a PMOS gate capacitor to vdd.
 
 4 Power core
 -----------

@@ -4,30 +4,34 @@
 
 .subckt huia_core vin vdd vout vhi gnd pa pb pc pd en flag
 
-Xnov pa pb pc pd en g3 a an b c cn d vdd gnd huia_nonoverlap
+Xnov pa pb pc pd en s3s a an b bn c cn d vdd gnd huia_nonoverlap
 
 * ------------------------------------------------------------------------------
 * Low-side paths
 * ------------------------------------------------------------------------------
 
-Xd1  b   g1  vdd gnd huia_gate_driver_lv wn=3.5u wp=10.5u
-Xd4  an  g4  vdd gnd huia_gate_driver_lv wn=2.2u wp=6.6u
-Xd2  an  a2  vdd gnd huia_gate_driver_lv wn=1u   wp=3u
-Xd6n cn  c6n vdd gnd huia_gate_driver_lv wn=0.5u wp=1.5u
+Xd1  b   g1  vdd gnd huia_gate_driver_lv wn=10u  wp=30u
+Xd4  an  g4  vdd gnd huia_gate_driver_lv wn=6.6u wp=20u
+Xd2  an  a2  vdd gnd huia_gate_driver_lv wn=3u   wp=9u
 
 * ------------------------------------------------------------------------------
 * High-side paths
 * ------------------------------------------------------------------------------
 
-Xlb  b   bh  bhb vdd vhi gnd huia_level_shifter
+Xla  a   ah  ahb vdd vhi gnd huia_level_shifter
+Xlb  b   bn  bh  bhb vhi gnd huia_level_shifter_dual
 Xlc  c   ch  chb vdd vhi gnd huia_level_shifter
 Xld  d   dh  dhb vdd vhi gnd huia_level_shifter
 
-Xd3  bh  g3  vhi gnd gnd huia_gate_driver_hv  wn=8u  wp=24u
-Xd7  ch  g7  vhi gnd gnd huia_gate_driver_hv2 wn=5u  wp=15u
-Xd5  dh  g5  vhi gnd gnd huia_gate_driver_hv  wn=8u  wp=24u
-* S8 gate swings vin to vhi
-Xd8  dh  g8  vhi gnd vin huia_gate_driver_hv  wn=19u wp=35u
+* S3 opens from the fast fall of bh, through a first stage on vhi. S5 closes
+* only once the S3 replica reads S3 on, because S5 closing first dumped v1
+* into the empty x2b. The S8 hard pull is taken from the S5 driver.
+
+Xd2h ah  a2h vhi  gnd gnd huia_gate_driver_hv2 wn=2u  wp=4u
+Xd3  bh  g3  vhi  vmid gnd huia_gate_driver_split wn1=6u wp1=4u wn2=16u wp2=16u wn3=24u wp3=192u
+Xd7  ch  g7  vhi  gnd gnd huia_gate_driver_hv2 wn=5u  wp=15u
+Xd5  e8  s3s g5  h8  vhi vmid gnd huia_gate_driver_and wn1=4u wp1=1u wn2=8u wp2=48u wn3=16u wp3=48u
+Xd8  dh  e8  vhi  gnd gnd huia_gate_driver_hv2 wn=6u  wp=16u
 
 * ------------------------------------------------------------------------------
 * Wire loads, estimate
@@ -36,13 +40,16 @@ Xd8  dh  g8  vhi gnd vin huia_gate_driver_hv  wn=19u wp=35u
 CWBH bh  gnd 10f
 CWCH ch  gnd 10f
 CWDH dh  gnd 10f
+CWBB bhb gnd 10f
+CWAH ah  gnd 10f
 CWA2 a2  gnd 30f
-CWC6 c6n gnd 20f
+CWH8 h8  gnd 30f
+CWA3 a2h gnd 30f
 
 * ------------------------------------------------------------------------------
 * Power stage
 * ------------------------------------------------------------------------------
 
-Xps  vin vdd vout vhi gnd g1 a2 g3 g4 g5 c6n ch g7 g8 flag huia_power_stage
+Xps  vin vdd vout vhi vmid gnd g1 a2 a2h g3 g4 g5 ch g7 e8 h8 flag s3s huia_power_stage
 
 .ends huia_core

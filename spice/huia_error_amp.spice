@@ -225,11 +225,11 @@ XAI1  inband any    gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
 * A constant boost hunts at 0.1 mA: the output can fall only at Iload/Cout
 * (13 mV/us), so the boost winds vctrl far past its target before the averaged
 * error turns, and the opposite boost then fires. Each boost event is therefore
-* a single step of about Vk ln(10) = 0.2 V on Cz, one decade of clock. The
+* a single step of about 0.19 V on Cz, a decade of clock at typical. The
 * timer charges Ct while the error is outside the band and cuts the boost at
 * the threshold of XTD0, and it only bleeds back (about 6 us for a full step)
-* while the error is inside the band. Step = (Iboost/Icharge) (Ct/Cz) Vth, so it does
-* not depend on the reference current; move it by Ct.
+* while the error is inside the band. Step = (Iboost/Icharge) (Ct/Cz) Vth, so
+* it does not depend on the reference current; move it by Ct.
 * The timer charges only on a side whose tap is still free. While Cz rests on
 * the top tap after start-up the output climbs with the error outside the
 * band for microseconds, and a timer run out by then left no boost to stop

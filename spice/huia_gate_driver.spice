@@ -60,3 +60,37 @@ XN2 out n1  low gnd sg13_hv_nmos w={wn} l=0.6u ng={max(1,floor(wn/4u))}
 XP2 out n1  vhi vhi sg13_hv_pmos w={wp} l=0.5u ng={max(1,floor(wp/4u))}
 
 .ends huia_gate_driver_hv2
+
+* inverting, three stages, the last two on their own rail (vlast). The first
+* runs from vhi, so the second stage's pull-down, which opens the switch,
+* sees the full vhi drive. Each stage is sized apart because only one edge of
+* each is critical.
+.subckt huia_gate_driver_split in out vhi vlast gnd wn1=1u wp1=4u wn2=4u wp2=4u wn3=4u wp3=12u
+
+XN1 n1  in  gnd   gnd   sg13_hv_nmos w={wn1} l=0.6u ng={max(1,floor(wn1/4u))}
+XP1 n1  in  vhi   vhi   sg13_hv_pmos w={wp1} l=0.5u ng={max(1,floor(wp1/4u))}
+
+XN2 n2  n1  gnd   gnd   sg13_hv_nmos w={wn2} l=0.6u ng={max(1,floor(wn2/4u))}
+XP2 n2  n1  vlast vlast sg13_hv_pmos w={wp2} l=0.5u ng={max(1,floor(wp2/4u))}
+
+XN3 out n2  gnd   gnd   sg13_hv_nmos w={wn3} l=0.6u ng={max(1,floor(wn3/4u))}
+XP3 out n2  vlast vlast sg13_hv_pmos w={wp3} l=0.5u ng={max(1,floor(wp3/4u))}
+
+.ends huia_gate_driver_split
+
+* inverting, out low only while both in and en are high. The first stage is
+* dynamic because a PMOS on en would not turn off with en at 2 vin and vhi
+* at 3 V. Its node is held high by in low, and low by in high after en rose.
+.subckt huia_gate_driver_and in en out mid vhi vlast gnd wn1=2u wp1=2u wn2=4u wp2=4u wn3=4u wp3=12u
+
+XN1A n1  in  m1    gnd   sg13_hv_nmos w={wn1} l=0.6u ng={max(1,floor(wn1/4u))}
+XN1B m1  en  gnd   gnd   sg13_hv_nmos w={wn1} l=0.6u ng={max(1,floor(wn1/4u))}
+XP1  n1  in  vhi   vhi   sg13_hv_pmos w={wp1} l=0.5u ng={max(1,floor(wp1/4u))}
+
+XN2 mid n1  gnd   gnd   sg13_hv_nmos w={wn2} l=0.6u ng={max(1,floor(wn2/4u))}
+XP2 mid n1  vhi   vhi   sg13_hv_pmos w={wp2} l=0.5u ng={max(1,floor(wp2/4u))}
+
+XN3 out mid gnd   gnd   sg13_hv_nmos w={wn3} l=0.6u ng={max(1,floor(wn3/4u))}
+XP3 out mid vlast vlast sg13_hv_pmos w={wp3} l=0.5u ng={max(1,floor(wp3/4u))}
+
+.ends huia_gate_driver_and

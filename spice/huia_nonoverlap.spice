@@ -24,10 +24,11 @@ XP2 out r2  vdd vdd sg13_lv_pmos w=1u   l=0.13u
 * ------------------------------------------------------------------------------
 * Non-overlap generator
 * ------------------------------------------------------------------------------
-* A opens only after B's delayed copy has fallen and S3's gate is back at vhi,
-* so S3 can never overlap A even when a low vhi slows its driver.
+* A closes only after B's delayed copy has fallen and the S3 replica has
+* stopped conducting, so S3 can never overlap A even when a low vhi slows its
+* driver.
 
-.subckt huia_nonoverlap pa pb pc pd en s3gate a an b c cn d vdd gnd
+.subckt huia_nonoverlap pa pb pc pd en s3s a an b bn c cn d vdd gnd
 
 * input complements
 XNI1 pan pa  gnd gnd sg13_lv_nmos w=0.5u l=0.13u
@@ -37,20 +38,28 @@ XPI2 pbn pb  vdd vdd sg13_lv_pmos w=1u   l=0.13u
 XNI3 enn en  gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 XPI3 enn en  vdd vdd sg13_lv_pmos w=1u   l=0.13u
 
-* S3 on, sensed from its vhi-domain gate. The strong pull-down keeps the
-* threshold low, so S3 reads as open even while vhi is still near vin.
-XNS  s3on s3gate gnd gnd sg13_hv_nmos w=2u   l=0.6u
-XPS  s3on s3gate vdd vdd sg13_hv_pmos w=0.5u l=1u
+* S3 on, read from its replica in the power stage (s3s swings up to 2 vin).
+* Its leaker is 1 MOhm because a 10 MOhm rhigh loads the node too heavily.
+XRK  s3s  gnd  gnd rhigh w=0.5u l=368u
+* Ratioed read. An hv PMOS on vdd would only turn on below 0.25 V at ss, 0 C,
+* so the pull-up is a thin-oxide PMOS enabled by pa, and it fights XNS only
+* while A waits for S3. XNP holds s3nb low while pa is low.
+XNS  s3nb s3s  gnd gnd sg13_hv_nmos w=2u   l=0.6u
+XNP  s3nb pan  gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+XPS  s3nb pan  vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XNT  s3on s3nb gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XPT  s3on s3nb vdd vdd sg13_lv_pmos w=1u   l=0.13u
 
-* A = pa and not (B delayed or S3 on or en low)
+* A = pa and not (B delayed or S3 on or en low). s3on arrives last, so its
+* PMOS sits next to the output.
 XNA1 ar  pan  gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 XNA2 ar  bfd  gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 XNA3 ar  s3on gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 XNA4 ar  enn  gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-XPA1 pa1 pan  vdd vdd sg13_lv_pmos w=2u   l=0.13u
-XPA2 pa2 bfd  pa1 vdd sg13_lv_pmos w=2u   l=0.13u
-XPA3 pa3 s3on pa2 vdd sg13_lv_pmos w=2u   l=0.13u
-XPA4 ar  enn  pa3 vdd sg13_lv_pmos w=2u   l=0.13u
+XPA1 pa1 enn  vdd vdd sg13_lv_pmos w=3u   l=0.13u
+XPA2 pa2 pan  pa1 vdd sg13_lv_pmos w=3u   l=0.13u
+XPA3 pa3 bfd  pa2 vdd sg13_lv_pmos w=3u   l=0.13u
+XPA4 ar  s3on pa3 vdd sg13_lv_pmos w=3u   l=0.13u
 
 * B = pb and not (A delayed or en low)
 XNB1 br  pbn  gnd gnd sg13_lv_nmos w=0.5u l=0.13u
@@ -75,12 +84,12 @@ XPD1 dn  pd  vdd vdd sg13_lv_pmos w=1u   l=0.13u
 XPD2 dn  br  vdd vdd sg13_lv_pmos w=1u   l=0.13u
 
 * output buffers
-XNO1 an  ar  gnd gnd sg13_lv_nmos w=1u   l=0.13u
+XNO1 an  ar  gnd gnd sg13_lv_nmos w=2u   l=0.13u
 XPO1 an  ar  vdd vdd sg13_lv_pmos w=2u   l=0.13u
 XNO2 a   an  gnd gnd sg13_lv_nmos w=1u   l=0.13u
-XPO2 a   an  vdd vdd sg13_lv_pmos w=2u   l=0.13u
-XNO3 bn  br  gnd gnd sg13_lv_nmos w=1u   l=0.13u
-XPO3 bn  br  vdd vdd sg13_lv_pmos w=2u   l=0.13u
+XPO2 a   an  vdd vdd sg13_lv_pmos w=4u   l=0.13u
+XNO3 bn  br  gnd gnd sg13_lv_nmos w=2u   l=0.13u
+XPO3 bn  br  vdd vdd sg13_lv_pmos w=4u   l=0.13u
 XNO4 b   bn  gnd gnd sg13_lv_nmos w=1u   l=0.13u
 XPO4 b   bn  vdd vdd sg13_lv_pmos w=2u   l=0.13u
 XNO5 c   cn  gnd gnd sg13_lv_nmos w=1u   l=0.13u

@@ -104,3 +104,17 @@ def test_garbled_record_fails(tmp_path, capsys):
     settled_record(tmp_path / "settled.txt")
     (tmp_path / "step.txt").write_text("0 3.0 1.2 0.55\nnot a number\n")
     assert post_step.main(["load", "--directory", str(tmp_path)]) == 1
+
+
+def test_level_before_a_paused_clock_is_the_last_microsecond(tmp_path, capsys):
+    settled_record(tmp_path / "settled.txt")
+    time = np.arange(0.0, 8e-6, 0.5e-9)
+    vout = np.where(time < 1e-6, 3.0 - 0.02 * time / 1e-6, 2.98 - 0.2 * np.exp(-(time - 1e-6) / 1e-6))
+    clock = np.where((time % PERIOD) < PERIOD / 2, 1.2, 0.0)
+    clock[time < 1e-6] = 0.0
+    np.savetxt(tmp_path / "step.txt", np.column_stack([time, vout, clock, np.full_like(time, 0.55)]))
+    assert post_step.main(["load", "--directory", str(tmp_path)]) == 0
+    values, out = figures(capsys)
+    assert "clock paused" in out
+    # mean of 3.0 falling to 2.98 over the microsecond is 2.99, the minimum 2.78
+    assert values["droop_mv"] == pytest.approx(210, abs=3)

@@ -16,6 +16,7 @@ core pump capability and gate charge against fclk
 .include spice/huia_input_cap.spice
 
 .param tc=50n tr=100p vs=1.2
+.temp 27
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -57,13 +58,14 @@ Xcore vin vdd vout vhi 0 pa pb pc pd en flag huia_core
 .options method=gear reltol=1e-3
 
 .control
-foreach f 5 20 40
+foreach f 10 20 40 60 80 100 125
   let tcv = 1e-6/$f
   let tstart = 24*tcv
   let tstop = 40*tcv
   alterparam tc=$&tcv
   reset
   save v(sdd) i(Vout) i(Vsdd) i(Vsin) @n.xcore.xps.xmb.nsg13_hv_pmos[ids] v(xcore.a) v(xcore.b) v(xcore.g1) v(xcore.g4) v(xcore.g3) v(vhi)
+  save v(vout) v(xcore.xps.x1t) v(xcore.xps.v1) v(xcore.xps.x2t) v(xcore.xps.w3) v(xcore.xps.w6) v(xcore.xps.w8)
   let tab0 = 28.5*tcv
   let tba0 = 29.5*tcv
   tran 1n $&tstop $&tstart
@@ -78,6 +80,14 @@ foreach f 5 20 40
   meas tran t14   trig v(xcore.g1) val=0.6 td=$&tba0 rise=1 targ v(xcore.g4) val=0.6 td=$&tba0 rise=1
   meas tran t34   trig v(xcore.g3) val=1.5 td=$&tba0 rise=1 targ v(xcore.g4) val=0.6 td=$&tba0 rise=1
   meas tran vhimin min v(vhi) from=$&tstart to=$&tstop
+  meas tran iback  min i(Vout) from=$&tstart to=$&tstop
+  let fwd3 = v(xcore.xps.x1t)/2 + v(xcore.xps.v1)/2 + abs(v(xcore.xps.x1t) - v(xcore.xps.v1))/2 - v(xcore.xps.w3)
+  let fwd6 = v(xcore.xps.x2t)/2 + v(xcore.xps.v1)/2 + abs(v(xcore.xps.x2t) - v(xcore.xps.v1))/2 - v(xcore.xps.w6)
+  let fwd8 = v(xcore.xps.x2t)/2 + v(vout)/2 + abs(v(xcore.xps.x2t) - v(vout))/2 - v(xcore.xps.w8)
+  meas tran fb3 max fwd3 from=$&tstart to=$&tstop
+  meas tran fb6 max fwd6 from=$&tstart to=$&tstop
+  meas tran fb8 max fwd8 from=$&tstart to=$&tstop
+  let ibk = -iback*1e3
   let qout = ihi*tcv*1e12
   let qdd  = -idd*tcv*1e12
   let ipump = iout*1e3
@@ -90,6 +100,7 @@ foreach f 5 20 40
   let d14 = t14*1e9
   let d34 = t34*1e9
   echo "fclk_mhz $f pump_net_ma $&ipump pump_gross_ma $&igross qgate_vout_pc $&qout qgate_vdd_pc $&qdd iin_ma $&iinm stage_eff_pct $&eff"
+  echo "fclk_mhz $f back_peak_ma $&ibk junction_fwd_v s3 $&fb3 s6 $&fb6 s8 $&fb8"
   echo "fclk_mhz $f deadtime_ab_ns $&dab deadtime_ba_ns $&dba s4off_s1on_ns $&d41 s1off_s4on_ns $&d14 s3off_s4on_ns $&d34 vhi_min $&vhimin"
   rusage time
   rusage totalcputime

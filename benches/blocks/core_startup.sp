@@ -1,55 +1,43 @@
-core start-up from an empty output
+core start-up from an empty core into a held output
 * ==============================================================================
-* core_startup.sp  start-up from an empty output at 25 MHz
+* core_startup.sp  empty-core start-up into 1.0 V and 2.0 V
 * ==============================================================================
+* The corner header (.lib sections, vdd and .temp) is put in front by the run
+* wrapper, as for benches/core.sp.
 
-.lib cornerMOSlv.lib mos_tt
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include sg13g2_stdcell.spice
-.include spice/huia_gate_driver.spice
-.include spice/huia_level_shifter.spice
-.include spice/huia_nonoverlap.spice
-.include spice/huia_power_stage.spice
 .include spice/huia_core.spice
-.include spice/huia_input_cap.spice
-.include spice/huia_output_cap.spice
 
-.param tc=40n tr=100p vs=1.2
+.param tc=25n tr=100p
 
 * ------------------------------------------------------------------------------
-* Supplies and load
+* Supplies and held output
 * ------------------------------------------------------------------------------
+* vin and vdd ramp from 0 in 1 us. vout follows the ramp to 1.0 V, holds it to
+* 3 us, then steps to 2.0 V and holds it to 5 us.
 
-Vsin  sin  0 {vs}
+Vsin  sin  0 PWL(0 0 1u {vdd})
 Rin   sin  vin 1
-Vsdd  sdd  0 {vs}
-Rdd   sdd  vdd 1
 Xcin  vin  0 huia_input_cap
-Xcout vout 0 huia_output_cap
-
-* 0.5 mA sink that fades out below 0.3 V
-Bload vout 0 I = 0.5m * min(1, max(v(vout), 0)/0.3)
-Cload vout 0 20p
+Vsdd  sdd  0 PWL(0 0 1u {vdd})
+Rdd   sdd  vdd 1
+Vout  vout 0 PWL(0 0 1u 1.0 3u 1.0 3.2u 2.0)
 
 * ------------------------------------------------------------------------------
 * Phases, enable and flag through kit inverters
 * ------------------------------------------------------------------------------
+* 20 MHz clock. The flag stays low, as it does below vin + 1 V.
 
-Vpa  pan 0 PULSE(0    {vs} {tc}   {tr} {tr} {tc-tr} {2*tc})
-Vpb  pbn 0 PULSE({vs} 0    {tc}   {tr} {tr} {tc-tr} {2*tc})
-Vpc  pcn 0 PULSE({vs} 0    {tc}   {tr} {tr} {tc-tr} {4*tc})
-Vpd  pdn 0 PULSE({vs} 0    {3*tc} {tr} {tr} {tc-tr} {4*tc})
+Vpa  pan 0 PULSE(0     {vdd} {tc}   {tr} {tr} {tc-tr} {2*tc})
+Vpb  pbn 0 PULSE({vdd} 0     {tc}   {tr} {tr} {tc-tr} {2*tc})
+Vpc  pcn 0 PULSE({vdd} 0     {tc}   {tr} {tr} {tc-tr} {4*tc})
+Vpd  pdn 0 PULSE({vdd} 0     {3*tc} {tr} {tr} {tc-tr} {4*tc})
 Ven  enn 0 0
+Vfl  fln 0 {vdd}
 Xia  pa   pan vdd 0 sg13g2_inv_2
 Xib  pb   pbn vdd 0 sg13g2_inv_2
 Xic  pc   pcn vdd 0 sg13g2_inv_2
 Xid  pd   pdn vdd 0 sg13g2_inv_2
 Xie  en   enn vdd 0 sg13g2_inv_2
-
-* comparator at vout = vin + 1 V, standing in for the supervisor
-Bcmp fln 0 V = {vs} * (0.5 - 0.5*tanh((v(vout) - v(vin) - 1) / 5m))
 Xif  flag fln vdd 0 sg13g2_inv_2
 
 * ------------------------------------------------------------------------------
@@ -61,143 +49,25 @@ Xcore vin vdd vout vhi 0 pa pb pc pd en flag huia_core
 .options method=gear reltol=1e-3
 
 .control
-save v(vout) v(vin) v(vhi) v(flag) v(xcore.g1) v(xcore.xps.g2) v(xcore.g3) v(xcore.g4) v(xcore.g5) v(xcore.xps.g6) v(xcore.g7) v(xcore.g8)
-+ v(xcore.xps.x1b) v(xcore.xps.x1t) v(xcore.xps.v1) v(xcore.xps.x2b) v(xcore.xps.x2t)
-+ v(xcore.a2) v(xcore.c6n) v(xcore.xps.c6p) v(xcore.xps.n6) v(xcore.xps.fhb) v(xcore.xps.mc)
-let tstop = 18e-6
-let tlast = tstop - 0.32e-6
-tran 1n $&tstop uic
+save i(Vout) v(vhi) v(xcore.vmid)
+tran 1n 5u uic
 
-* ------------------------------------------------------------------------------
-* Output rise
-* ------------------------------------------------------------------------------
-
-meas tran tflag when v(flag)=0.6 rise=1
-meas tran t2p9  when v(vout)=2.9 rise=1
-meas tran t3p0  when v(vout)=3.0 rise=1
-meas tran vend  avg v(vout) from=$&tlast to=$&tstop
-meas tran vhiend avg v(vhi) from=$&tlast to=$&tstop
-
-* ------------------------------------------------------------------------------
-* Peak terminal-pair voltages
-* ------------------------------------------------------------------------------
-* Largest of |vgs|, |vgd|, |vgb| and |vds| over the run, per switch.
-
-  let pa = abs(v(xcore.g1)-v(vin))
-  let pb = abs(v(xcore.g1)-v(xcore.xps.x1b))
-  let pc = abs(v(xcore.g1)-v(vin))
-  let pd = abs(v(xcore.xps.x1b)-v(vin))
-  let pab = (pa+pb+abs(pa-pb))/2
-  let pcd = (pc+pd+abs(pc-pd))/2
-  let s1pk = vecmax((pab+pcd+abs(pab-pcd))/2)
-  let pa = abs(v(xcore.xps.g2)-v(vin))
-  let pb = abs(v(xcore.xps.g2)-v(xcore.xps.x1t))
-  let pc = abs(v(xcore.xps.g2)-v(xcore.xps.x1t))
-  let pd = abs(v(xcore.xps.x1t)-v(vin))
-  let pab = (pa+pb+abs(pa-pb))/2
-  let pcd = (pc+pd+abs(pc-pd))/2
-  let s2pk = vecmax((pab+pcd+abs(pab-pcd))/2)
-  let pa = abs(v(xcore.g3)-v(xcore.xps.x1t))
-  let pb = abs(v(xcore.g3)-v(xcore.xps.v1))
-  let pc = abs(v(xcore.g3)-v(xcore.xps.v1))
-  let pd = abs(v(xcore.xps.v1)-v(xcore.xps.x1t))
-  let pab = (pa+pb+abs(pa-pb))/2
-  let pcd = (pc+pd+abs(pc-pd))/2
-  let s3pk = vecmax((pab+pcd+abs(pab-pcd))/2)
-  let pa = abs(v(xcore.g4)-0)
-  let pb = abs(v(xcore.g4)-v(xcore.xps.x1b))
-  let pc = abs(v(xcore.g4)-0)
-  let pd = abs(v(xcore.xps.x1b)-0)
-  let pab = (pa+pb+abs(pa-pb))/2
-  let pcd = (pc+pd+abs(pc-pd))/2
-  let s4pk = vecmax((pab+pcd+abs(pab-pcd))/2)
-  let pa = abs(v(xcore.g5)-v(xcore.xps.v1))
-  let pb = abs(v(xcore.g5)-v(xcore.xps.x2b))
-  let pc = abs(v(xcore.g5)-v(xcore.xps.v1))
-  let pd = abs(v(xcore.xps.x2b)-v(xcore.xps.v1))
-  let pab = (pa+pb+abs(pa-pb))/2
-  let pcd = (pc+pd+abs(pc-pd))/2
-  let s5pk = vecmax((pab+pcd+abs(pab-pcd))/2)
-  let pa = abs(v(xcore.xps.g6)-v(xcore.xps.v1))
-  let pb = abs(v(xcore.xps.g6)-v(xcore.xps.x2t))
-  let pc = abs(v(xcore.xps.g6)-v(xcore.xps.x2t))
-  let pd = abs(v(xcore.xps.x2t)-v(xcore.xps.v1))
-  let pab = (pa+pb+abs(pa-pb))/2
-  let pcd = (pc+pd+abs(pc-pd))/2
-  let s6pk = vecmax((pab+pcd+abs(pab-pcd))/2)
-  let pa = abs(v(xcore.g7)-0)
-  let pb = abs(v(xcore.g7)-v(xcore.xps.x2b))
-  let pc = abs(v(xcore.g7)-0)
-  let pd = abs(v(xcore.xps.x2b)-0)
-  let pab = (pa+pb+abs(pa-pb))/2
-  let pcd = (pc+pd+abs(pc-pd))/2
-  let s7pk = vecmax((pab+pcd+abs(pab-pcd))/2)
-  let pa = abs(v(xcore.g8)-v(xcore.xps.x2t))
-  let pb = abs(v(xcore.g8)-v(vout))
-  let pc = abs(v(xcore.g8)-v(vout))
-  let pd = abs(v(vout)-v(xcore.xps.x2t))
-  let pab = (pa+pb+abs(pa-pb))/2
-  let pcd = (pc+pd+abs(pc-pd))/2
-  let s8pk = vecmax((pab+pcd+abs(pab-pcd))/2)
-
-* flying-domain drivers and vhi selector
-  let pa = abs(v(xcore.a2)-v(xcore.xps.x1b))
-  let pb = abs(v(xcore.a2)-v(xcore.xps.g2))
-  let pc = abs(v(xcore.a2)-0)
-  let pd = abs(v(xcore.xps.g2)-v(xcore.xps.x1b))
-  let pab = (pa+pb+abs(pa-pb))/2
-  let pcd = (pc+pd+abs(pc-pd))/2
-  let ncpk = vecmax((pab+pcd+abs(pab-pcd))/2)
-  let pa = abs(v(xcore.a2)-v(xcore.xps.x1t))
-  let pb = abs(v(xcore.a2)-v(xcore.xps.g2))
-  let pc = abs(v(xcore.a2)-v(xcore.xps.x1t))
-  let pd = abs(v(xcore.xps.g2)-v(xcore.xps.x1t))
-  let pab = (pa+pb+abs(pa-pb))/2
-  let pcd = (pc+pd+abs(pc-pd))/2
-  let pcpk = vecmax((pab+pcd+abs(pab-pcd))/2)
-  let pa = abs(v(vin)-v(xcore.xps.n6))
-  let pb = abs(v(vin)-v(xcore.xps.g6))
-  let pc = abs(v(vin)-0)
-  let pd = abs(v(xcore.xps.g6)-v(xcore.xps.n6))
-  let pab = (pa+pb+abs(pa-pb))/2
-  let pcd = (pc+pd+abs(pc-pd))/2
-  let n6pk = vecmax((pab+pcd+abs(pab-pcd))/2)
-  let pa = abs(v(xcore.c6n)-v(xcore.xps.x2b))
-  let pb = abs(v(xcore.c6n)-v(xcore.xps.n6))
-  let pc = abs(v(xcore.c6n)-0)
-  let pd = abs(v(xcore.xps.n6)-v(xcore.xps.x2b))
-  let pab = (pa+pb+abs(pa-pb))/2
-  let pcd = (pc+pd+abs(pc-pd))/2
-  let n6bpk = vecmax((pab+pcd+abs(pab-pcd))/2)
-  let pa = abs(v(xcore.xps.c6p)-v(xcore.xps.x2t))
-  let pb = abs(v(xcore.xps.c6p)-v(xcore.xps.g6))
-  let pc = abs(v(xcore.xps.c6p)-v(xcore.xps.x2t))
-  let pd = abs(v(xcore.xps.g6)-v(xcore.xps.x2t))
-  let pab = (pa+pb+abs(pa-pb))/2
-  let pcd = (pc+pd+abs(pc-pd))/2
-  let p6pk = vecmax((pab+pcd+abs(pab-pcd))/2)
-  let pa = abs(v(xcore.xps.fhb)-v(vout))
-  let pb = abs(v(xcore.xps.fhb)-v(vhi))
-  let pc = abs(v(xcore.xps.fhb)-v(vhi))
-  let pd = abs(v(vhi)-v(vout))
-  let pab = (pa+pb+abs(pa-pb))/2
-  let pcd = (pc+pd+abs(pc-pd))/2
-  let mbpk = vecmax((pab+pcd+abs(pab-pcd))/2)
-  let pa = abs(v(xcore.g3)-v(xcore.xps.x1t))
-  let pb = abs(v(xcore.g3)-v(xcore.xps.mc))
-  let pc = abs(v(xcore.g3)-v(vhi))
-  let pd = abs(v(xcore.xps.mc)-v(xcore.xps.x1t))
-  let pab = (pa+pb+abs(pa-pb))/2
-  let pcd = (pc+pd+abs(pc-pd))/2
-  let mcpk = vecmax((pab+pcd+abs(pab-pcd))/2)
-echo "startup_peaks nc $&ncpk pc $&pcpk n6a $&n6pk n6b $&n6bpk p6 $&p6pk mb $&mbpk mc1 $&mcpk"
-echo "startup_peaks s1 $&s1pk s2 $&s2pk s3 $&s3pk s4 $&s4pk"
-echo "startup_peaks s5 $&s5pk s6 $&s6pk s7 $&s7pk s8 $&s8pk"
-let vpk = vecmax(v(vout))
-let hpk = vecmax(v(vhi))
-echo "startup_vout_peak $&vpk vhi_peak $&hpk vout_end $&vend vhi_end $&vhiend"
-echo "startup_times flag $&tflag t2p9 $&t2p9 t3p0 $&t3p0"
+* A failed measure keeps its old value, so each starts from an impossible one.
+let i1 = 1e3
+let i2 = 1e3
+meas tran i1 avg i(Vout) from=2u to=3u
+meas tran i2 avg i(Vout) from=4u to=5u
+meas tran vmid1 avg v(xcore.vmid) from=2u to=3u
+meas tran vmid2 avg v(xcore.vmid) from=4u to=5u
+meas tran vhi2 avg v(vhi) from=4u to=5u
+if i1 < 1 & i2 < 1
+  let d1 = i1*1e3
+  let d2 = i2*1e3
+  echo "startup: delivered_ma at 1.0 V $&d1 at 2.0 V $&d2"
+  echo "startup: vmid at 1.0 V $&vmid1 at 2.0 V $&vmid2, vhi at 2.0 V $&vhi2"
+else
+  echo "startup: measure failed"
+end
 rusage time
-rusage totalcputime
 .endc
 .end

@@ -17,16 +17,16 @@ VOUT = 3.0
 
 # VCO: clk at vctrl = vref (Hz) and volts per e-fold, vco_corners.sp
 VCO = {
-    "typical":   dict(f_ref=25.2e6, vk=0.082),
-    "slow_cold": dict(f_ref=21.8e6, vk=0.072),
-    "fast_hot":  dict(f_ref=31.9e6, vk=0.108),
+    "typical":   dict(f_ref=24.4e6, vk=0.077),
+    "slow_cold": dict(f_ref=21.3e6, vk=0.069),
+    "fast_hot":  dict(f_ref=30.8e6, vk=0.101),
 }
 
-# Pump: supply (V) and net current into 3.0 V (mA) against clk (Hz), core_pump.sp
+# Pump: supply (V) and net current into 3.0 V (mA) against clk (Hz), core.sp
 PUMP = {
-    "typical":   (1.2, [(2e6, 0.086), (5e6, 0.220), (10e6, 0.444), (20e6, 0.888), (40e6, 1.589)]),
-    "slow_cold": (1.0, [(2e6, 0.029), (5e6, 0.077), (10e6, 0.156), (20e6, 0.310), (40e6, 0.411)]),
-    "fast_hot":  (1.3, [(2e6, 0.122), (5e6, 0.312), (10e6, 0.630), (20e6, 1.257), (40e6, 2.254)]),
+    "typical":   (1.2, [(5e6, 0.238), (10e6, 0.480), (20e6, 0.963), (40e6, 1.833), (60e6, 2.354), (80e6, 2.507)]),
+    "slow_cold": (1.0, [(5e6, 0.103), (10e6, 0.209), (20e6, 0.419), (40e6, 0.775), (60e6, 0.910)]),
+    "fast_hot":  (1.3, [(5e6, 0.329), (10e6, 0.663), (20e6, 1.330), (40e6, 2.517), (60e6, 3.219), (80e6, 3.445)]),
 }
 
 

@@ -27,12 +27,18 @@ def averaged(columns):
     return measure.packet_average(columns["time"], columns["vout"], edges)
 
 
-def packet_before(columns, t_step):
-    """Output averaged over the last whole packet that ends before the step."""
+def packet_before(columns, t_step, reach=2e-6):
+    """Output averaged over the last whole packet that ends before the step.
+
+    At light load the clock may stand still in a burst pause, and then the
+    last microsecond before the step stands in for the packet.
+    """
     edges = measure.rising_edges(columns["time"], columns["clk"], clock_level(columns))
-    edges = edges[edges <= t_step]
+    edges = edges[(edges <= t_step) & (edges >= t_step - reach)]
     if len(edges) < 5:
-        raise MeasureError("no whole packet before the step")
+        print(f"info: no whole packet in the {reach * 1e6:.0f} us before the step (clock paused); "
+              "the level before the step is the mean of its last microsecond")
+        return measure.window_mean(columns["time"], columns["vout"], t_step - 1e-6, t_step)
     return measure.window_mean(columns["time"], columns["vout"], edges[-5], edges[-1])
 
 
