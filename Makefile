@@ -55,8 +55,10 @@ unit:
 
 signoff: rtl
 	signoff lock
+	signoff run signoff/huia_core.toml 2>&1 | tee build/signoff_core.log
 	signoff run signoff/mpvd.toml 2>&1 | tee build/signoff.log
 	@echo "---- signoff/pending ----"; cat signoff/pending
+	@tail -n 1 build/signoff_core.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 clean:

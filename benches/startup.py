@@ -15,7 +15,8 @@ from measure import MeasureError  # noqa: E402
 
 # The record ends 2 us after the output first enters the band, and the figure
 # is the mean of its last microsecond. A start-up that never reaches the band
-# ends at 30 us, and the figure is then the mean of 29 to 30 us.
+# ends at 30 us, and one that has not lifted the output above 0.5 V by 12 us
+# ends there; the figure is then the mean of the last microsecond.
 BODY = """
 .param vlogic={supply}
 
@@ -33,22 +34,37 @@ Vensrc   ensrc 0 pwl(0 0 1n {supply})
 set wr_singlescale
 set xtrtol=7
 stop when v(vout) > 2.91
+stop when time > 12u
 tran 2n 30u
-let tenter = time[length(time) - 1]
-if tenter < 29.9u
+let last = length(time) - 1
+let vnow = v(vout)[last]
+if vnow < 2.91
+  if vnow < 0.5
+    echo "startup: output below 0.5 V at 12 us, no start-up"
+  else
+    delete all
+    stop when v(vout) > 2.91
+    resume
+  end
+end
+let last = length(time) - 1
+let tenter = time[last]
+let vnow = v(vout)[last]
+if vnow > 2.91
   echo "startup: output enters the band at $&tenter s"
   let tfinal = tenter + 2u
   delete all
   stop when time > $&tfinal
   resume
 else
-  echo "startup: output never enters the band in 30 us"
+  if tenter > 29.9u
+    echo "startup: output never enters the band in 30 us"
+  end
 end
 let tend = time[length(time) - 1]
 let tmean = tend - 1u
 meas tran vout_v avg v(vout) from=$&tmean to=$&tend
 meas tran vout_peak max v(vout)
-meas tran flag_at when v(xdut.flag)=0.6 rise=1
 wrdata startup.txt v(vout) v(xdut.flag) v(xdut.vctrl)
 rusage time
 .endc
@@ -72,10 +88,9 @@ def main():
             if line.startswith("startup:"):
                 print(f"info: {line[9:]}")
         print(f"info: output peak {value(log, 'vout_peak'):.4f} V")
-        if re.search(r"^flag_at\s+=", log, re.M):
-            print(f"info: flag rises at {value(log, 'flag_at') * 1e6:.3f} us")
-        else:
-            print("info: flag never rises")
+        record = measure.read_wrdata(directory / "startup.txt", ["vout", "flag", "vctrl"])
+        rises = measure.rising_edges(record["time"], record["flag"], 0.5 * supply)
+        print(f"info: flag rises at {rises[0] * 1e6:.3f} us" if len(rises) else "info: flag never rises")
         print(measure.figure("vout_v", value(log, "vout_v"), digits=5))
     except (MeasureError, KeyError, ValueError) as error:
         print(f"error: {error}")

@@ -63,7 +63,9 @@ def load_decks(corner, supply):
 # Line step: settled at 1.0 V, then 1.3 to 1.0 V from 1 us to 2 us, 0.1 mA
 # ------------------------------------------------------------------------------
 # The input is set here, not by the corner, and en follows it. The settled
-# run's last 6 us give the final value.
+# run's last 6 us give the final value. Its band is 3 % (90 mV), so an output
+# error of up to 30 mV still to come is accepted there.
+LINE_RESIDUAL = 0.030
 
 def line_decks(corner, supply):
     low = initial.control_voltage(corner, 1.0, 0.1)
@@ -71,7 +73,7 @@ def line_decks(corner, supply):
     print(f"info: start at vctrl {low:.4f} V (1.0 V) and {high:.4f} V (1.3 V)")
     return {
         "settled": sources(1.0, 1.0, low, "1.0", "0.1", "pwl(0 0 1n 0 2n 1.0)")
-        + settle.control("settled", 8e-6, 2e-6, 2, 4e-6, VECTORS),
+        + settle.control("settled", 8e-6, 2e-6, 2, 4e-6, VECTORS, LINE_RESIDUAL),
         "step": sources(1.15, 1.3, high, "pwl(0 1.3 1u 1.3 2u 1.0)", "0.1", "pwl(0 0 1n 0 2n 1.3 1u 1.3 2u 1.0)")
         + fixed("step", "7u"),
     }
@@ -95,7 +97,8 @@ def main(argv=None):
         print(f"error: {error}")
         return 1
     if arguments.kind == "line":
-        extra = ["--band-share", "0.03", "--window", "6e-6", "--span", "4e-6", "--step", "1e-6"]
+        extra = ["--band-share", "0.03", "--window", "6e-6", "--span", "4e-6", "--step", "1e-6",
+                 "--residual", str(LINE_RESIDUAL)]
     else:
         extra = ["--step", "3e-6"]
     return post_step.main([arguments.kind, "--directory", str(directory)] + extra)

@@ -150,63 +150,75 @@ with its repair and the run that covers it. "Block bench" means a deck under
        gnd: 0.066 MHz (slow_cold) to 16.4 MHz (fast_hot) at vctrl = 0.3 V,
        about 300 MHz clock at fast_hot.
      - Serious
-     - V-to-I referenced to a replica on vref that carries the bias unit;
-       ring current clamped between a floor and a ceiling from huia_bias.
-     - ``vco_corners.sp``; every corner row
-     - Drawn up and run on the block bench, not in the landed design
-       (failures 5.1): 26.5, 17.0 and 49.1 MHz at vctrl = vref (typical,
-       slow_cold, fast_hot); ceiling 93.1, 62.7 and 144.7 MHz; 0.81, 0.35
-       and 2.98 MHz at vref - 0.35 V. The fast_hot ceiling and floor miss
-       125 MHz and 0.7 MHz, because the bias unit spreads 1.95 times over
-       the corners (failures 3.9). Open.
+     - V-to-I referenced to a replica on vref that carries a Vgs over R
+       current from huia_bias; a ceiling from the same share, and no
+       running floor: below a set current the ring halts with clk low.
+     - ``vco_corners.sp``, ``vco_stop.sp``; regulation at every corner
+     - Landed. Block bench: 24.4, 21.3 and 30.8 MHz at vctrl = vref
+       (typical, slow_cold, fast_hot), ceiling 90.6, 73.7 and 112.2 MHz,
+       the clock stopped at every bottom clamp (failures 3.9, 3.12).
+       Whole loop: regulation at 0.5 mA holds 2.998 V (slow_cold) and
+       2.988 V (fast_hot), against 2.896 and 3.165 V before. Light loads
+       at fast_hot are regulated in bursts. Met.
    * - RV2
      - Pump short of current at slow_cold: 0.41 mA net at best into 3.0 V.
        S2 and S6 gates take 10 to 15 ns, and S8 closes with S5 so charge
        flows back from vout.
      - Serious
-     - Fast local-domain drivers; S8 biased one threshold below vout as D
-       rises.
-     - core_capability row of huia_core
-     - Drawn up, not landed (failures 5.2). The core deck run by hand gives
-       2.12, 0.71 and 2.89 mA at best (typical, slow_cold, fast_hot), so
-       slow_cold still misses 1.0 mA. Open.
+     - Fast local-domain drivers; S3 and S5 driven from a middle rail;
+       S5 gated by an S3 replica; a hard pull on S8's gate as S5 closes.
+     - core_capability row of huia_core (``benches/core.sp``)
+     - Landed in the schematic. The core deck gives 0.910, 2.507 and
+       3.445 mA at best (slow_cold, typical, fast_hot), so slow_cold still
+       misses 1.0 mA (failures 4.18). x2t peaks at 3.39 and 3.40 V
+       (slow_cold, fast_hot) on the core bench. Open.
    * - RV3
      - Bottom-plate estimate of 7 % against the kit's 0.5 to 0.7 %.
      - Serious
      - Estimate from the floorplan, Metal2 to Metal4 kept out from under
        the flying capacitors.
      - efficiency; extraction
-     - Drawn up with 0.7 % (2.92 and 2.00 pF), not landed (failures 5.2).
-       Open.
+     - Landed with 0.7 % plus edge. Efficiency at 1 mA and 1.1 V is 54.9
+       to 55.8 % at the three corners. Extraction is not run (no layout
+       landed). Open until extraction.
    * - RV4
      - Wells of S3, S6 and S8 forward-biased by up to 1.5 V while they
        conduct.
      - Serious
-     - Cross-coupled well selectors to the higher terminal, with leakers.
+     - Cross-coupled well selectors to the higher terminal, with leakers,
+       and gate-driven well ties.
      - stress bench junction figure
-     - Drawn up, not landed. 0.43 to 0.69 V of forward bias remains at
-       fast_hot on the core bench (failures 4.10). Open.
+     - Landed in the schematic. On the core bench the largest forward bias
+       is 0.10, 0.29 and 0.24 V (S3, S6, S8) at slow_cold and 0.17, 0.26
+       and 0.34 V at fast_hot, 0.38 V for S8 at a 2 MHz clock (failures
+       4.10). The stress bench does not print the junction figure yet.
+       Open.
    * - RV5
      - The preset release at the typical start-up fired a full raise step
        past the top clamp, and vcz wound up to 0.80 V.
      - Serious
-     - The boost and its timer are held reset for 0.2 to 0.6 us after the
-       flag rises, an en-low preset leaves them armed, and a boost stops
+     - The boost and its timer stay off after the flag until no raise is
+       asked for, the timer charges only on a free side, and a boost stops
        when Cz nears a clamp tap. Clamps referenced to vref.
-     - ``amp_release.sp``; startup; stress
-     - Drawn up and run on the block bench, not in the landed design
-       (failures 5.1). With vfb at 0.41 V, Cz peaks at 0.733, 0.723 and
-       0.749 V, under the vctrl clamp, and the boost is armed again 0.33,
-       0.54 and 0.17 us after the flag. After a 2 ns en-low preset the
-       boost is armed within 4 ns. Open.
+     - startup at every corner; stress
+     - Landed. Typical start-up 3.075 V 2 us after entering the band
+       (peak 3.089 V). fast_hot reads 3.118 V (peak 3.135 V, budget
+       3.20 V), and slow_cold does not start (failures 4.19). Open at the
+       corners.
    * - RV6
      - Settled benches reused typical initial conditions at every corner
        and ended after 3 us, before the integrator had removed its error.
      - Serious
-     - Initial conditions from each corner and a drift test on Cz tied to
-       Rz Cz, with an error in place of a figure.
-     - regulation, mismatch, efficiency, line step
-     - Not built. Open.
+     - Initial control voltage of each corner from the VCO and pump
+       tables; runs extended until Cz holds still, and an error in place
+       of a figure when the output error still to come exceeds 10 mV
+       (30 mV for efficiency, controller current and line step). Start-up
+       ends 2 us after the output enters the band.
+     - regulation, mismatch, efficiency, load and line step, start-up
+     - Built. Six of ten mismatch samples are still moving after 7 us
+       (29 to 65 mV to come), because the boost re-arms only inside the
+       band and the linear path needs about 20 us (failures 2.13). Open
+       for the mismatch row.
    * - RV7
      - The efficiency window counted energy entering or leaving the output
        capacitor.
@@ -214,36 +226,38 @@ with its repair and the run that covers it. "Block bench" means a deck under
      - Whole packets in the settled state with the stored-energy change
        corrected and printed.
      - efficiency
-     - Not built. Open.
+     - Built. The correction is printed with each run (for example
+       -0.002 points at typical). Met.
    * - RV8
      - S3 read as open once g3 passed 0.46 V, while S3 opens only near
        1.0 to 1.8 V.
      - Medium
-     - Replica sense of S3's conduction, or path timing at every corner.
+     - Replica sense of S3's conduction, which also gates S5.
      - core paths at three corners
-     - Drawn up, not landed. With a replica, A closes 1.20 to 1.26 ns after
-       S3 opens at slow_cold, 60 MHz; the other corners were not timed.
-       Open.
+     - Landed in the schematic. A closes 2.53 ns (slow_cold) and 1.32 ns
+       (fast_hot) after S3 reads off on the core bench; typical was not
+       timed. Met at the two corners timed.
    * - RV9
      - Whole-loop runs stopped: the clock converter's NOR latch regenerated
        within one step, Newton ran its nodes to kilovolts, and PSP
        overflowed to NaN.
      - Serious
      - The converter is a differential pair into a symmetric OTA output and
-       plain inverters, with no positive feedback.
+       plain inverters, with no positive feedback. A run that still stops
+       is rerun once under a stated second setting, with both logs kept.
      - every whole-loop bench
-     - Drawn up, not in the landed design. Duty 48.7 to 51.8 % at typical
-       and slow_cold and 43.7 to 50.0 % at fast_hot on the block bench. In
-       the whole loop at typical the start-up and efficiency runs went
-       through, but the load step's step run still stopped at 9.95 us
-       (failures 5.1). Open.
+     - Landed. The remaining stops were a d_cosim event coincidence and an
+       operating point that Newton carried to NaN (failures 1.4). The
+       comparison of the rerun setting with the tight reference is not
+       run. Open.
 
 4 Runs
 ------
 
 The status column comes from ``signoff run signoff/mpvd.toml`` (configuration
-mpvd) in ``.ci/run`` on a clean clone, on the schematic, and from the block
-benches under ``benches/blocks`` run by hand at typical. No layout is drawn
-yet, so no row holds on an extracted netlist. The model and the sequencer's
-own benches are not built, so the phase-margin and sequencer rows are not
-measured.
+mpvd) and ``signoff run signoff/huia_core.toml`` (configuration huia_core) in
+``.ci/run`` on a clean clone, on the schematic, and from the block benches
+under ``benches/blocks`` run by hand at the three corners where a row says
+so. No layout is drawn yet, so no row holds on an extracted netlist. The
+model and the sequencer's own benches are not built, so the phase-margin and
+sequencer rows are not measured.

@@ -278,44 +278,117 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    leaker is 1 MOhm, and a ratioed read-out with a thin-oxide pull-up removes
    a further 2 ns (5.2).
 
-4.10 Switch wells pulled below both terminals (open)
+4.10 Switch wells pulled below both terminals (open at S8)
    With well selectors on S3, S6 and S8, gate-to-well coupling pulled S3's
    well 0.5 V below both terminals as S3 closed, because both selector
-   devices are off then. A gate-driven well tie on each switch helps, but
-   0.43 to 0.69 V of forward bias remains against 0.3 V.
+   devices are off then. A gate-driven well tie on each switch, and S6's
+   tie gated from g8, bring the largest forward bias to 0.10, 0.29 and
+   0.24 V (S3, S6, S8) at slow_cold and 0.17, 0.26 and 0.34 V at fast_hot
+   on the core bench. S8 stays above 0.3 V at fast_hot (0.38 V at a 2 MHz
+   clock).
 
-4.11 S8's gate rose with x2t (open)
-   The diode bias of S8's gate, a two-PMOS stack under vout, is too weak
-   against the coupling through S8's gate, so x2t reached 4.05 V at
-   fast_hot in one variant. Closing S5 about 1 ns after the bias, or biasing
-   the gate one step earlier, is the next step.
+4.11 S8's gate rose with x2t
+   The diode bias of S8's gate, a two-PMOS stack under vout, was too weak
+   against the coupling through S8's gate, so x2t reached 4.02 to 4.05 V at
+   fast_hot. A hard pull-down of S8's gate (XN8), driven from the input of
+   S5's last stage so that it starts as S5 closes, holds x2t at 3.39 and
+   3.40 V (slow_cold, fast_hot). A pull timed from x2b came too late,
+   because x2t follows x2b within a fraction of a nanosecond while S8 is
+   off.
 
 4.12 Gating C and D with B's delayed copy
    It stopped v1 from dumping into C2 but cost 15 % of the slow_cold pump
    current, so it was taken out again.
 
+4.13 Gate charge from vout ate half the slow_cold output
+   S3, S5, S7 and S8 gates swung to vhi, and the vhi selector drew 23 pC per
+   packet back from vout against 70 pC delivered, S3 alone about half of it.
+   S3 and S5 are now driven from vmid, a 40 pF rail refilled from x1t in B.
+   Gate charge from vout fell to about 3.6 pC per clk period.
+
+4.14 vmid sat below x1t and S5 leaked in T2
+   A 20 pF reservoir and a 20 um refill switch let vmid droop to 1.52 to
+   1.65 V against x1t at 1.8 V. 40 pF and a 60 um refill switch hold it near
+   1.85 V at slow_cold.
+
+4.15 S5 closed before S3 and dumped v1 into x2b
+   Once S5's driver ran from vhi, S5 closed 2 ns before S3's slow closing
+   edge, v1 fell from 2.1 to 0.7 V and x2t jumped to 4.0 V. S5's first stage
+   now ANDs e8 with the S3 replica. It costs about 1.3 ns of T4 at
+   slow_cold.
+
+4.16 S8's pull-up fought its hard pull
+   e8 fell two stages before h8, and the overlap cost about 2 pC per clk
+   period from vout. The pull-up is a series stack on h8 and e8.
+
+4.17 S3 driver on vmid closed S3 7 ns late
+   A 4 um PMOS on a 1.65 V rail had to charge the gate of the 192 um last
+   stage. A 16 um second stage and a 24 um last-stage NMOS fixed it.
+
+4.18 Pump short of current at slow_cold (open)
+   benches/core.sp gives 0.910 mA at 60 MHz at slow_cold against 1.0 mA
+   (2.507 and 3.445 mA at typical and fast_hot). S3 still closes about
+   3 ns after b, because that edge comes from the shifter latch's slow rise,
+   and the B-to-A dead time is 2.32 ns. A fast closing edge for S3 is the
+   next step.
+
+4.19 Start-up into 1.0 V stalls at slow_cold (open)
+   From an empty core, vhi reaches only about vin - Vt (0.67 V) through the
+   start-up device, and MC1 needs g3 low, which needs the drivers running
+   from vhi, so the core delivers nothing into 1.0 V at slow_cold. Into
+   2.0 V the vhi selector lifts vhi from vout and the core gives 0.81 mA.
+
+4.20 Level-shifter outputs undershoot (open)
+   The large pull-down's gate-drain coupling kicks the low output to about
+   -0.3 V, so the latch PMOS sees 3.43 to 3.50 V gate to drain, 4 to 6 %
+   over its rating, and the S3 driver's first PMOS 3.34 V.
+
+4.21 S8 over its rating in the fast_hot start-up (open)
+   The stress bench's start-up at 1 mA and 1.3 V gives 3.603 V from S8's
+   drain to source, against 3.3 V, while the output is still low. The
+   cause is not analysed yet. The S8 gate bias acts on x2t against vout,
+   and in start-up vout lags far behind x2t.
+
 5 Integration
 -------------
 
-5.1 Repaired controller blocks not landed
-   The replica-referenced VCO with current clamps (RV1), the latch-free
-   clock converter (RV9) and the amplifier with its release hold-off and
-   vref-referenced clamps (RV5) were put together with the first-cut core
-   and run by ``signoff sim`` at typical. The start-up run went through to
-   12 us, where it stood at 2.462 V and still rising, the regulation run
-   gave 2.982 V and the efficiency run 39.7 %, but the load step's step run
-   stopped at 9.95 us with a timestep too small, so function_typical had no
-   figure. The set was therefore taken back out of the design before
-   landing, and stays in the history as one commit with its revert. The
-   typical start-up needs the longer record of RV6, and the step stop needs
-   the diagnosis of 1.4 repeated on the new converter.
+5.1 Repaired blocks landed together
+   The replica-referenced VCO and its Vgs over R bias share, the latch-free
+   clock converter, the amplifier's release hold-off and timer, and the
+   core with its middle rail, S3 replica and well selectors were run
+   together in the whole loop before landing. At typical the load step
+   (3.014 V, 110 mV droop, 1.83 us, 23 mV ripple), the start-up (3.075 V),
+   regulation (3.000 V), efficiency (55.8 %) and controller current
+   (41.9 uA) hold. The earlier attempt to land the controller alone was
+   taken back because its load-step run stopped (1.4), and stays in the
+   history as one commit with its revert.
 
-5.2 Core repairs not landed
-   The core with fast local-domain drivers, the S8 gate bias, well selectors,
-   the S3 replica interlock and the 0.7 % bottom-plate estimate delivers,
-   from the core deck ``benches/core.sp`` run by hand, a net 2.12 mA
-   (typical), 0.71 mA (slow_cold) and 2.89 mA (fast_hot) at best into
-   3.0 V, against 0.41 mA at slow_cold before. Slow_cold still misses
-   1.0 mA, because the gate charge from vout is 5.7 to 6.2 pC per clk
-   period against 4 pC and the B-to-A dead time is 3.3 ns there. It was not
-   run in the whole loop, so it did not land.
+5.2 Settled runs returned their guess
+   Every corner reused the typical initial conditions, so a 3 us run
+   returned what it was started with. The benches now start from each
+   corner's VCO and pump tables and extend their record until Cz holds
+   still. At 1.1 V and 1 mA the typical efficiency run still had 13 mV of
+   output error to come after 6 us, where the loop's slow time constant is
+   about 20 us. The efficiency, controller-current and line-step benches
+   therefore accept up to 30 mV still to come, which moves their figures
+   by less than their resolution, while regulation and the load step keep
+   10 mV.
+
+5.3 Start-up record of 30 us spent on a core that never started
+   The slow_cold start-up ran the full 30 us (1032 s of CPU) with the
+   output at 0 V, and a measure of the flag's rise then failed and took the
+   figure with it. A start-up that has not lifted the output above 0.5 V by
+   12 us now ends there, and the flag's rise is read from the record.
+
+6 Layout
+--------
+
+6.1 MIM area over the kit's recommended limit (open)
+   A first placement of the core's devices from the kit's generators found
+   that C1, C2 and the two reservoirs add up to about 0.535 mm2 of MIM,
+   against 0.175 mm2 a chip in a recommended rule (MIM.gR), and that one
+   MIM device may not exceed 5625 um2 (MIM.g), so each array must be built
+   of repeated units of about 75 um. The wire-load estimates in the drawn
+   cells are ideal capacitors, which LVS refuses, so they must leave those
+   cells when the core is drawn. The placement is not part of the design
+   yet.

@@ -118,3 +118,12 @@ def test_level_before_a_paused_clock_is_the_last_microsecond(tmp_path, capsys):
     assert "clock paused" in out
     # mean of 3.0 falling to 2.98 over the microsecond is 2.99, the minimum 2.78
     assert values["droop_mv"] == pytest.approx(210, abs=3)
+
+
+def test_line_step_accepts_a_looser_residual(tmp_path, capsys):
+    # 1 mV/us on Cz leaves about 16 mV to come: a miss at 10 mV, accepted at 30 mV
+    settled_record(tmp_path / "settled.txt", cz_slope=1e3)
+    step_record(tmp_path / "step.txt", depth=0.3, tau=1e-6)
+    common = ["line", "--directory", str(tmp_path), "--band-share", "0.03", "--window", "2e-6"]
+    assert post_step.main(common) == 1
+    assert post_step.main(common + ["--residual", "0.03"]) == 0

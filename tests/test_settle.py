@@ -169,12 +169,19 @@ def test_unknown_corner_fails():
 
 def test_rerun_sets_the_maximum_step():
     import deck
-    text = deck.rerun_text("title\nstop when time > 3e-06\ntran 2n 6e-06\nwrdata a.txt v(vout)\n")
+    text = deck.rerun_text(f"title\n{deck.OPTIONS}\nstop when time > 3e-06\ntran 2n 6e-06\nwrdata a.txt v(vout)\n")
     assert f"tran 2n 6e-06 0 {deck.RERUN_MAXSTEP}\n" in text
     assert text.count("tran ") == 1
+    assert f"{deck.OPTIONS}\n{deck.RERUN_OPTIONS}\n" in text
 
 
 def test_rerun_of_a_deck_without_tran_fails():
     import deck
     with pytest.raises(MeasureError):
-        deck.rerun_text("title\nop\n")
+        deck.rerun_text(f"title\n{deck.OPTIONS}\nop\n")
+
+
+def test_rerun_of_a_deck_without_options_fails():
+    import deck
+    with pytest.raises(MeasureError):
+        deck.rerun_text("title\ntran 2n 6e-06\n")

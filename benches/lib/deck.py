@@ -48,11 +48,15 @@ def compose(title, header, netlist, body, settled=False):
     return "\n".join(lines)
 
 
-# A run that stops is rerun once with a shorter maximum step, which moves the
-# time points off the coincidence of a step with a d_cosim output event that
-# stopped the load step at typical (timestep 2.5e-21 s). Both logs are kept,
-# and a stop of the rerun fails the bench.
+# A run that stops is rerun once under a second setting: a 1.9 ns maximum
+# step, which moves the time points off a coincidence of a step with a
+# d_cosim output event (the load step at typical stopped there with a
+# 2.5e-21 s step), and 1e12 Ohm from every node to ground, which let an
+# operating point through that Newton had carried to NaN (the regulation
+# run at typical). Both logs are kept, and a stop of the rerun fails the
+# bench.
 RERUN_MAXSTEP = "1.9n"
+RERUN_OPTIONS = ".options rshunt=1e12"
 STOPPED = re.compile(r"Timestep too small|simulation\(s\) aborted")
 
 
@@ -60,7 +64,9 @@ def rerun_text(text):
     changed, count = re.subn(r"^tran (\S+) (\S+)$", rf"tran \1 \2 0 {RERUN_MAXSTEP}", text, flags=re.M)
     if count != 1:
         raise MeasureError("the deck has no single tran line to rerun")
-    return changed
+    if OPTIONS not in changed:
+        raise MeasureError("the deck lacks the simulator options to extend")
+    return changed.replace(OPTIONS, f"{OPTIONS}\n{RERUN_OPTIONS}", 1)
 
 
 def run(name, text, directory):
@@ -100,8 +106,14 @@ def run_all(decks, directory):
         output, stopped = finish(name, process, handle, directory)
         if stopped:
             where = re.search(r"Timestep too small; time = (\S+),", output)
-            print(f"info: {name}: stopped at {where.group(1) if where else 'an unrecorded time'} s; "
-                  f"rerun once with a {RERUN_MAXSTEP} maximum step, log {name}.rerun.log")
+            if where:
+                place = f"{where.group(1)} s"
+            elif "initial timepoint" in output:
+                place = "its first time point"
+            else:
+                place = "an unrecorded time"
+            print(f"info: {name}: stopped at {place}; "
+                  f"rerun once with a {RERUN_MAXSTEP} maximum step and {RERUN_OPTIONS}, log {name}.rerun.log")
             again[name] = start(f"{name}.rerun", rerun_text(decks[name]), directory)
         else:
             outputs[name] = output

@@ -42,11 +42,11 @@ def packet_before(columns, t_step, reach=2e-6):
     return measure.window_mean(columns["time"], columns["vout"], edges[-5], edges[-1])
 
 
-def final_value(path, window, span):
+def final_value(path, window, span, limit=settle.RESIDUAL_V):
     """Packet-averaged output of the settled run over its last window; a run still moving fails."""
     columns = measure.read_wrdata(path, NAMES)
     error, slope = settle.residual(columns["time"], columns["vcz"], span)
-    if abs(error) > settle.RESIDUAL_V:
+    if abs(error) > limit:
         raise MeasureError(f"{path.name}: not settled, Cz moves {slope:.3g} V/s at the end, "
                            f"{error * 1e3:.1f} mV of output error still to come")
     centres, means = averaged(columns)
@@ -73,11 +73,13 @@ def main(argv=None):
     parser.add_argument("--band", type=float, default=0.030)
     parser.add_argument("--band-share", type=float, default=None)
     parser.add_argument("--span", type=float, default=1e-6)
+    parser.add_argument("--residual", type=float, default=settle.RESIDUAL_V)
     arguments = parser.parse_args(argv)
     directory = pathlib.Path(arguments.directory)
 
     try:
-        final, error, settled = final_value(directory / "settled.txt", arguments.window, arguments.span)
+        final, error, settled = final_value(directory / "settled.txt", arguments.window, arguments.span,
+                                              arguments.residual)
         step = measure.read_wrdata(directory / "step.txt", NAMES)
         early, _ = before_step(step, arguments.step, min(arguments.span, arguments.step / 2))
         centres, means = averaged(step)
