@@ -60,12 +60,12 @@ Vensrc ensrc 0 pwl(0 0 1n 0 2n {vdd})
 }
 
 
-def device_list(netlist):
+def device_list(netlist, polarity=None):
     texts = [pathlib.Path(netlist).read_text(), deck.STDCELL.read_text()]
     for name in ("spice/huia_core.spice", "spice/huia_top.spice"):
         texts.append((deck.ROOT / name).read_text())
     cells = measure.read_subcircuits(texts)
-    devices = measure.flatten_devices(cells, "huia_top", TOP_NODES, "xdut.")
+    devices = measure.flatten_devices(cells, "huia_top", TOP_NODES, "xdut.", polarity)
     if not devices:
         raise MeasureError("no device found under huia_top")
     return devices
@@ -75,7 +75,21 @@ def vector(node):
     return "0" if node == "0" else f"v({node})"
 
 
-def body(scenario, devices, starts):
+def junction_lines(devices, polarity):
+    """Largest forward bias of each source and drain junction to its bulk."""
+    lines = []
+    for device, _, drain, _, source, bulk in devices:
+        for terminal, node in (("d", drain), ("s", source)):
+            if node == bulk:
+                continue
+            a, b = vector(node), vector(bulk)
+            forward = f"{a} - {b}" if polarity[device] == "p" else f"{b} - {a}"
+            lines.append(f"let fw = vecmax({forward})")
+            lines.append(f"echo junction {device} {terminal} $&fw")
+    return lines
+
+
+def body(scenario, devices, starts, polarity=None):
     nodes = sorted({node for device in devices for node in device[2:] if node != "0"})
     sources = scenario["sources"].replace("{light}", f"{starts[0]:.4f}").replace("{heavy}", f"{starts[1]:.4f}")
     lines = [sources, ".save " + " ".join(f"v({node})" for node in nodes), ".control", "set xtrtol=7"]
@@ -88,6 +102,8 @@ def body(scenario, devices, starts):
                 continue
             lines.append(f"let pk = vecmax(abs({a} - {b}))")
             lines.append(f"echo peak {device} {pair} $&pk")
+    if polarity is not None:
+        lines += junction_lines(devices, polarity)
     lines += ["let vmax = vecmax(v(vout))", "echo vout_peak $&vmax", ".endc"]
     return "\n".join(lines)
 
@@ -113,10 +129,35 @@ def parse_peaks(output, devices, name):
     return peaks, float(match.group(1))
 
 
+def parse_junctions(output, devices, name):
+    """Largest forward bias of any junction in one run: (volts, device, terminal)."""
+    worst = None
+    found = set()
+    pattern = re.compile(r"^junction (\S+) ([ds]) (\S+)$", re.M)
+    for device, terminal, value in pattern.findall(output):
+        try:
+            volts = float(value)
+        except ValueError as error:
+            raise MeasureError(f"{name}: unparsed junction {device} {terminal} {value}") from error
+        if not math.isfinite(volts):
+            raise MeasureError(f"{name}: junction {device} {terminal} is {value}")
+        found.add(device)
+        if worst is None or volts > worst[0]:
+            worst = (volts, device, terminal)
+    expected = {device[0] for device in devices if device[2] != device[5] or device[4] != device[5]}
+    missing = expected - found
+    if missing:
+        raise MeasureError(f"{name}: {len(missing)} devices without a junction figure, such as {sorted(missing)[0]}")
+    if worst is None:
+        raise MeasureError(f"{name}: no junction figure")
+    return worst
+
+
 def main():
     try:
         header, netlist, directory = deck.environment()
-        devices = device_list(netlist)
+        polarity = {}
+        devices = device_list(netlist, polarity)
         corner = os.environ.get("SIGNOFF_CORNER")
         if not corner:
             raise MeasureError("SIGNOFF_CORNER is not set; run this bench through signoff")
@@ -126,13 +167,17 @@ def main():
         flavour = {device[0]: device[1] for device in devices}
         worst = {}
         texts = {
-            f"stress_{name}": deck.compose(f"stress, {name}", header, netlist, body(scenario, devices, starts), settled=scenario["settled"])
+            f"stress_{name}": deck.compose(f"stress, {name}", header, netlist, body(scenario, devices, starts, polarity), settled=scenario["settled"])
             for name, scenario in SCENARIOS.items()
         }
         outputs = deck.run_all(texts, directory)
+        junction = None
         for name in SCENARIOS:
             peaks, vout_peak = parse_peaks(outputs[f"stress_{name}"], devices, name)
             print(f"info: {name}: output peak {vout_peak:.3f} V")
+            volts, device, terminal = parse_junctions(outputs[f"stress_{name}"], devices, name)
+            if junction is None or volts > junction[0]:
+                junction = (volts, device, terminal, name)
             for (device, pair), volts in peaks.items():
                 if device not in worst or volts > worst[device][1]:
                     worst[device] = (flavour[device], volts, f"{name} {pair}")
@@ -142,6 +187,8 @@ def main():
             print(f"info: worst {kind} device {device}, {worst[device][2]}, {volts:.3f} V")
         print(measure.figure("hv_peak_v", summary["hv"][1]))
         print(measure.figure("lv_peak_v", summary["lv"][1]))
+        print(f"info: largest junction forward bias at {junction[1]} {junction[2]}, {junction[3]}")
+        print(measure.figure("junction_forward_v", junction[0]))
     except (MeasureError, OSError, KeyError, ValueError) as error:
         print(f"error: {error}")
         return 1

@@ -71,3 +71,51 @@ def test_the_deck_measures_every_pair_of_every_device():
     assert "vecmax(abs(v(b) - v(c)))" in text
     assert "echo peak xdut.m2 gb 0" not in text
     assert "echo peak xdut.m2 ds" in text
+
+
+# ------------------------------------------------------------------------------
+# Junction forward bias
+# ------------------------------------------------------------------------------
+
+POLARITY = {"xdut.m1": "p", "xdut.m2": "n"}
+
+
+def junctions(first=0.12, second=0.31):
+    return (f"junction xdut.m1 d {first}\njunction xdut.m1 s -0.5\n"
+            f"junction xdut.m2 d {second}\nvout_peak 3.1\n")
+
+
+def test_forward_bias_signs_follow_the_polarity():
+    text = "\n".join(stress.junction_lines(DEVICES, POLARITY))
+    # PMOS: terminal above the well; NMOS: bulk above the terminal
+    assert "vecmax(v(a) - 0)" in text
+    assert "vecmax(0 - v(a))" in text
+    assert "echo junction xdut.m2 s" not in text
+
+
+def test_the_largest_junction_is_picked_in_either_order():
+    assert stress.parse_junctions(junctions(0.12, 0.31), DEVICES, "test") == (0.31, "xdut.m2", "d")
+    assert stress.parse_junctions(junctions(0.31, 0.12), DEVICES, "test") == (0.31, "xdut.m1", "d")
+
+
+def test_a_missing_junction_fails():
+    text = junctions().replace("junction xdut.m2 d 0.31\n", "")
+    with pytest.raises(MeasureError):
+        stress.parse_junctions(text, DEVICES, "test")
+
+
+def test_a_garbled_junction_fails():
+    with pytest.raises(MeasureError):
+        stress.parse_junctions(junctions(second="0.3?"), DEVICES, "test")
+    with pytest.raises(MeasureError):
+        stress.parse_junctions(junctions(second="nan"), DEVICES, "test")
+
+
+def test_polarity_comes_with_the_flattened_devices():
+    import measure
+    cells = measure.read_subcircuits([".subckt top a b\nXp a b a a sg13_hv_pmos w=1u l=1u\n"
+                                      "Xn b a 0 0 sg13_lv_nmos w=1u l=1u\n.ends\n"])
+    polarity = {}
+    devices = measure.flatten_devices(cells, "top", ["x", "y"], "xdut.", polarity)
+    assert polarity == {"xdut.xp": "p", "xdut.xn": "n"}
+    assert [device[1] for device in devices] == ["hv", "lv"]

@@ -205,6 +205,12 @@ KIT_MOS = {
     "sg13_hv_nmos": "hv",
     "sg13_hv_pmos": "hv",
 }
+KIT_POLARITY = {
+    "sg13_lv_nmos": "n",
+    "sg13_lv_pmos": "p",
+    "sg13_hv_nmos": "n",
+    "sg13_hv_pmos": "p",
+}
 
 
 def read_subcircuits(texts):
@@ -237,8 +243,11 @@ def read_subcircuits(texts):
     return cells
 
 
-def flatten_devices(cells, top, top_nodes, path=""):
-    """Kit MOS devices under a cell: (path, flavour, drain, gate, source, bulk) with global node names."""
+def flatten_devices(cells, top, top_nodes, path="", polarity=None):
+    """Kit MOS devices under a cell: (path, flavour, drain, gate, source, bulk) with global node names.
+
+    A dict given as polarity receives "n" or "p" for each device path.
+    """
     if top not in cells:
         raise MeasureError(f"subcircuit {top} is not defined")
     ports, elements = cells[top]
@@ -257,8 +266,10 @@ def flatten_devices(cells, top, top_nodes, path=""):
             if len(local) != 4:
                 raise MeasureError(f"{path}{name}: a MOS needs four nodes")
             devices.append((f"{path}{name}", KIT_MOS[model], *local))
+            if polarity is not None:
+                polarity[f"{path}{name}"] = KIT_POLARITY[model]
         elif model in cells:
-            devices.extend(flatten_devices(cells, model, local, f"{path}{name}."))
+            devices.extend(flatten_devices(cells, model, local, f"{path}{name}.", polarity))
     return devices
 
 
