@@ -63,6 +63,17 @@ foreach f 5 10 20 40 60 65 70 80 100 125
   * a failed measure keeps its old value, so start from an impossible one
   let iout = 1e3
   meas tran iout avg i(Vout) from=$&tstart to=$&tstop
+
+  * A point whose run stopped is run once more with a 0.5 ns maximum step,
+  * and both attempts are logged.
+  if iout > 1
+    echo "core: run stopped at $f MHz, rerun with a 0.5 ns maximum step"
+    reset
+    save i(Vout)
+    tran 1n $&tstop $&tstart 0.5n
+    let iout = 1e3
+    meas tran iout avg i(Vout) from=$&tstart to=$&tstop
+  end
   if iout > 1
     let failed = failed + 1
     echo "core: measure failed at $f MHz"

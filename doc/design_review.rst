@@ -191,8 +191,9 @@ with its repair and the run that covers it. "Block bench" means a deck under
      - Landed in the schematic. On the core bench the largest forward bias
        is 0.10, 0.29 and 0.24 V (S3, S6, S8) at slow_cold and 0.17, 0.26
        and 0.34 V at fast_hot, 0.38 V for S8 at a 2 MHz clock (failures
-       4.10). The stress bench does not print the junction figure yet.
-       Open.
+       4.10). The stress bench prints the largest forward bias over its
+       scenarios: 1.605 V at fast_hot, on XMC1's source to its well in
+       start-up (failures 4.22). Open.
    * - RV5
      - The preset release at the typical start-up fired a full raise step
        past the top clamp, and vcz wound up to 0.80 V.
@@ -216,7 +217,7 @@ with its repair and the run that covers it. "Block bench" means a deck under
        ends 2 us after the output enters the band.
      - regulation, mismatch, efficiency, load and line step, start-up
      - Built. Six of ten mismatch samples are still moving after 7 us
-       (29 to 65 mV to come), because the boost re-arms only inside the
+       (11 to 65 mV to come), because the boost re-arms only inside the
        band and the linear path needs about 20 us (failures 2.13). Open
        for the mismatch row.
    * - RV7
@@ -247,9 +248,10 @@ with its repair and the run that covers it. "Block bench" means a deck under
        is rerun once under a stated second setting, with both logs kept.
      - every whole-loop bench
      - Landed. The remaining stops were a d_cosim event coincidence and an
-       operating point that Newton carried to NaN (failures 1.4). The
-       comparison of the rerun setting with the tight reference is not
-       run. Open.
+       operating point that Newton carried to NaN (failures 1.4). Against
+       the tight reference the load step differs by at most 0.16 mV at
+       typical and fast_hot; slow_cold was not compared. In the CI run the
+       typical regulation run needs its rerun. Open for slow_cold.
 
 4 Runs
 ------

@@ -45,8 +45,11 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    a device. The same deck ran through with a 1.9 ns maximum step, and with
    a 3.1 ns d_cosim delay. A run that stops is therefore rerun once with a
    1.9 ns maximum step, both logs are kept, and a stop in the rerun fails
-   the bench. The comparison of that setting against the tight reference
-   (reltol 1e-4) at each corner has not been run.
+   the bench. Against the tight reference (reltol 1e-4, the same
+   2 ns step), the load step at typical and fast_hot differs by at most
+   0.16 mV (the ripple at fast_hot), 0.1 mV in droop and 7 ns in settling.
+   The tight slow_cold run did not finish within the bench's 25 minutes on
+   a loaded machine, so that corner is not compared.
 
 1.5 Settling measured on too short a record at 0.1 mA
    A packet at 0.1 mA lasts about 2 us, so a 1 us window before the load
@@ -349,6 +352,14 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    cause is not analysed yet. The S8 gate bias acts on x2t against vout,
    and in start-up vout lags far behind x2t.
 
+4.22 vhi charged through a switch's well at start-up (open)
+   The stress bench's junction figure reads 1.605 V of forward bias from
+   XMC1's source (x1t) to its well (vhi) in the fast_hot start-up. While
+   vhi is still low, x1t rises to about two inputs and the body diode of
+   XMC1 charges vhi, which in silicon injects into the substrate. A
+   start-up path of its own from x1t to vhi, drawn as a diode-connected
+   device, is the next step.
+
 5 Integration
 -------------
 
@@ -374,7 +385,19 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    by less than their resolution, while regulation and the load step keep
    10 mV.
 
-5.3 Start-up record of 30 us spent on a core that never started
+5.3 A core that meets slow_cold on its bench stopped the whole loop (open)
+   A further core step, with B, C and D held about 3.5 ns past their
+   phases, A waiting for the held B, and start-up diodes from x1t to vhi
+   and vmid, gives 1.171 mA at slow_cold on the core deck and delivers into
+   1.0 V from an empty core. In the whole loop, however, almost every run
+   stopped with a timestep too small within its first microseconds at every
+   corner, and most stopped again in the rerun. On the core deck two clock
+   points stopped the same way ("trouble with node vin") and ran with a
+   0.5 ns maximum step or with 1e12 Ohm shunts. That core is therefore not
+   part of the design yet, and the core deck now reruns a stopped point
+   once with a 0.5 ns maximum step.
+
+5.4 Start-up record of 30 us spent on a core that never started
    The slow_cold start-up ran the full 30 us (1032 s of CPU) with the
    output at 0 V, and a measure of the flag's rise then failed and took the
    figure with it. A start-up that has not lifted the output above 0.5 V by

@@ -51,6 +51,7 @@ Every figure below comes from the schematic, in the runs `signoff run signoff/mp
 | Controller current at 0.1 mA (quiescent) | at most 200 uA | 41.9 uA | | | schematic |
 | Peak voltage on an sg13_hv device (stress) | at most 3.3 V | | | 3.603 V, missed | schematic |
 | Peak voltage on an sg13_lv device (stress) | at most 1.65 V | | | 1.576 V | schematic |
+| Largest source or drain junction forward bias, design target (stress) | at most 0.3 V | | | 1.605 V, missed | schematic |
 | Bias unit 50 us after a 1 ms ramp, over that after a 1 us ramp (biasstart) | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | schematic |
 | Core net current into 3.0 V, best over the clock range (huia_core, core) | at least 1.0 mA | 2.506 mA | 0.910 mA, missed | 3.445 mA | schematic |
 | Phase margin, model agreement, sequencer rows | see the limits | not built | | | |
