@@ -18,7 +18,7 @@ STEP_US = 3.0
 
 
 def main(source, target):
-    columns = measure.read_wrdata(source, ["vout", "clk"])
+    columns = measure.read_wrdata(source, ["vout", "clk", "vcz"])
     level = 0.5 * (columns["clk"].max() + columns["clk"].min())
     edges = measure.rising_edges(columns["time"], columns["clk"], level)
     centres, means = measure.packet_average(columns["time"], columns["vout"], edges)
