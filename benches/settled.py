@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import argparse
-import os
 import pathlib
 import sys
 
@@ -50,13 +49,10 @@ Vset   iset  0 {bench['load']}
 Vensrc ensrc 0 pwl(0 0 1n 0 2n {supply})
 .save v(vout) v(vin) i(vrect) i(vctl) v(xdut.clk) v(xdut.xamp.vcz) v(xdut.vctrl) {VHI_SELECTOR}
 """
-    control = settle.control(name, bench["first"], bench["extend"], bench["rounds"], bench["span"], VECTORS,
-                             bench["limit"])
     # input power at the vin port, behind the rectifier's 1 Ohm
-    control = control.replace(
-        f"wrdata {name}.txt",
-        f"let pin_w = -v(vin) * i(vrect)\nlet ihi_a = abs({VHI_SELECTOR})\nwrdata {name}.txt", 1)
-    return sources + control
+    lets = ["pin_w = -v(vin) * i(vrect)", f"ihi_a = abs({VHI_SELECTOR})"]
+    return sources + settle.control(name, bench["first"], bench["extend"], bench["rounds"], bench["span"],
+                                    VECTORS, bench["limit"], lets)
 
 
 def figures(name, bench, directory):
@@ -91,10 +87,7 @@ def main(argv=None):
     bench = BENCHES[name]
     try:
         header, netlist, directory = deck.environment()
-        corner = os.environ.get("SIGNOFF_CORNER")
-        if not corner:
-            raise MeasureError("SIGNOFF_CORNER is not set; run this bench through signoff")
-        supply = float(os.environ["SIGNOFF_VDD"])
+        corner, supply = deck.corner()
         text = deck.compose(name, header, netlist, body(name, bench, corner, supply), settled=True)
         deck.run(name, text, directory)
         figures(name, bench, directory)

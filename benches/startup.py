@@ -3,7 +3,6 @@
 # startup.py  start-up from an empty output at 0.5 mA
 # ==============================================================================
 
-import os
 import pathlib
 import re
 import sys
@@ -81,7 +80,7 @@ def value(log, name):
 def main():
     try:
         header, netlist, directory = deck.environment()
-        supply = float(os.environ["SIGNOFF_VDD"])
+        _, supply = deck.corner()
         text = deck.compose("start-up from an empty output at 0.5 mA", header, netlist, BODY.format(supply=supply))
         log = deck.run("startup", text, directory)
         for line in log.splitlines():

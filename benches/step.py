@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import argparse
-import os
 import pathlib
 import sys
 
@@ -85,10 +84,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         header, netlist, directory = deck.environment()
-        corner = os.environ.get("SIGNOFF_CORNER")
-        if not corner:
-            raise MeasureError("SIGNOFF_CORNER is not set; run this bench through signoff")
-        supply = float(os.environ["SIGNOFF_VDD"])
+        corner, supply = deck.corner()
         decks = load_decks(corner, supply) if arguments.kind == "load" else line_decks(corner, supply)
         texts = {name: deck.compose(f"{arguments.kind} step, {name}", header, netlist, body, settled=True)
                  for name, body in decks.items()}

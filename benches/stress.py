@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import math
-import os
 import pathlib
 import re
 import sys
@@ -108,16 +107,22 @@ def body(scenario, devices, starts, polarity=None):
     return "\n".join(lines)
 
 
+def volts_of(value, name, label):
+    """A printed voltage; garbled or non-finite text fails."""
+    try:
+        volts = float(value)
+    except ValueError as error:
+        raise MeasureError(f"{name}: unparsed {label} {value}") from error
+    if not math.isfinite(volts):
+        raise MeasureError(f"{name}: {label} is {value}")
+    return volts
+
+
 def parse_peaks(output, devices, name):
     peaks = {}
     pattern = re.compile(r"^peak (\S+) (gs|gd|gb|ds) (\S+)$", re.M)
     for device, pair, value in pattern.findall(output):
-        try:
-            volts = float(value)
-        except ValueError as error:
-            raise MeasureError(f"{name}: unparsed peak {device} {pair} {value}") from error
-        if not math.isfinite(volts):
-            raise MeasureError(f"{name}: peak {device} {pair} is {value}")
+        volts = volts_of(value, name, f"peak {device} {pair}")
         peaks[(device, pair)] = volts
     expected = {(device[0], pair) for device in devices for pair, _, _ in PAIRS}
     missing = expected - set(peaks)
@@ -135,12 +140,7 @@ def parse_junctions(output, devices, name):
     found = set()
     pattern = re.compile(r"^junction (\S+) ([ds]) (\S+)$", re.M)
     for device, terminal, value in pattern.findall(output):
-        try:
-            volts = float(value)
-        except ValueError as error:
-            raise MeasureError(f"{name}: unparsed junction {device} {terminal} {value}") from error
-        if not math.isfinite(volts):
-            raise MeasureError(f"{name}: junction {device} {terminal} is {value}")
+        volts = volts_of(value, name, f"junction {device} {terminal}")
         found.add(device)
         if worst is None or volts > worst[0]:
             worst = (volts, device, terminal)
@@ -158,10 +158,7 @@ def main():
         header, netlist, directory = deck.environment()
         polarity = {}
         devices = device_list(netlist, polarity)
-        corner = os.environ.get("SIGNOFF_CORNER")
-        if not corner:
-            raise MeasureError("SIGNOFF_CORNER is not set; run this bench through signoff")
-        supply = float(os.environ["SIGNOFF_VDD"])
+        corner, supply = deck.corner()
         starts = (initial.control_voltage(corner, supply, 0.1), initial.control_voltage(corner, supply, 1.0))
         print(f"info: settled scenarios start at vctrl {starts[0]:.4f} V (0.1 mA) and {starts[1]:.4f} V (1 mA)")
         flavour = {device[0]: device[1] for device in devices}

@@ -185,3 +185,31 @@ def test_rerun_of_a_deck_without_options_fails():
     import deck
     with pytest.raises(MeasureError):
         deck.rerun_text("title\ntran 2n 6e-06\n")
+
+
+# ------------------------------------------------------------------------------
+# Corner from the environment
+# ------------------------------------------------------------------------------
+
+def test_corner_and_supply_are_read(monkeypatch):
+    import deck
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow_cold")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.0")
+    assert deck.corner() == ("slow_cold", 1.0)
+
+
+def test_missing_or_garbled_corner_fails(monkeypatch):
+    import deck
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.0")
+    with pytest.raises(MeasureError):
+        deck.corner()
+    monkeypatch.setenv("SIGNOFF_CORNER", "typical")
+    monkeypatch.setenv("SIGNOFF_VDD", "one volt")
+    with pytest.raises(MeasureError):
+        deck.corner()
+
+
+def test_control_defines_its_vectors_before_writing():
+    text = settle.control("run", 3e-6, 1e-6, 2, 1e-6, ["v(a)", "pin_w"], lets=["pin_w = v(a) * 2"])
+    assert text.index("let pin_w = v(a) * 2\n") < text.index("wrdata run.txt v(a) pin_w")

@@ -30,6 +30,21 @@ def environment():
         raise MeasureError(f"{error.args[0]} is not set; run this bench through signoff") from error
 
 
+def corner():
+    """Corner name and supply that signoff gives a command bench."""
+    try:
+        name = os.environ["SIGNOFF_CORNER"]
+        supply = os.environ["SIGNOFF_VDD"]
+    except KeyError as error:
+        raise MeasureError(f"{error.args[0]} is not set; run this bench through signoff") from error
+    if not name:
+        raise MeasureError("SIGNOFF_CORNER is empty; run this bench through signoff")
+    try:
+        return name, float(supply)
+    except ValueError as error:
+        raise MeasureError(f"SIGNOFF_VDD is not a number: {supply}") from error
+
+
 def compose(title, header, netlist, body, settled=False):
     """A deck of the whole converter: models, cells, top level, bench fixture and body."""
     lines = [

@@ -45,10 +45,10 @@ def packet_before(columns, t_step, reach=2e-6):
 def final_value(path, window, span, limit=settle.RESIDUAL_V):
     """Packet-averaged output of the settled run over its last window; a run still moving fails."""
     columns = measure.read_wrdata(path, NAMES)
-    error, slope = settle.residual(columns["time"], columns["vcz"], span)
-    if abs(error) > limit:
-        raise MeasureError(f"{path.name}: not settled, Cz moves {slope:.3g} V/s at the end, "
-                           f"{error * 1e3:.1f} mV of output error still to come")
+    try:
+        error = settle.settled_residual(columns["time"], columns["vcz"], span, limit)
+    except MeasureError as failure:
+        raise MeasureError(f"{path.name}: {failure}") from failure
     centres, means = averaged(columns)
     stop = centres[-1]
     start = stop - window

@@ -30,10 +30,23 @@ def residual(time, vcz, span):
     return slope * CZ / GM_AMP / DIVIDER, slope
 
 
-def control(record, first, extend, rounds, span, vectors, limit=RESIDUAL_V):
-    """ngspice lines: run `first`, then extend by `extend` until Cz holds still, at most `rounds` times."""
+def settled_residual(time, vcz, span, limit=RESIDUAL_V):
+    """Output error still to come; raises where it exceeds the limit."""
+    error, slope = residual(time, vcz, span)
+    if abs(error) > limit:
+        raise MeasureError(f"not settled: Cz moves {slope:.3g} V/s at the end, "
+                           f"{error * 1e3:.1f} mV of output error still to come")
+    return error
+
+
+def control(record, first, extend, rounds, span, vectors, limit=RESIDUAL_V, lets=()):
+    """ngspice lines: run `first`, then extend by `extend` until Cz holds still, at most `rounds` times.
+
+    lets are vector definitions written out with the record.
+    """
     last = first + rounds * extend
     slope_limit = limit * DIVIDER * GM_AMP / CZ
+    defined = "".join(f"let {line}\n" for line in lets)
     return f"""
 .control
 set xtrtol=7
@@ -60,7 +73,7 @@ while round < {rounds}
   end
   resume
 end
-wrdata {record}.txt {' '.join(vectors)}
+{defined}wrdata {record}.txt {' '.join(vectors)}
 rusage time
 .endc
 """
@@ -87,10 +100,7 @@ def packet_window(columns, least, packets=1):
 
 def settled_window(columns, least, span, packets=1, limit=RESIDUAL_V):
     """Window of the figures and the output error still to come; raises where the run has not settled."""
-    error, slope = residual(columns["time"], columns["vcz"], span)
-    if abs(error) > limit:
-        raise MeasureError(f"not settled: Cz moves {slope:.3g} V/s at the end, "
-                           f"{error * 1e3:.1f} mV of output error still to come")
+    error = settled_residual(columns["time"], columns["vcz"], span, limit)
     start, stop, count = packet_window(columns, least, packets)
     return start, stop, count, error
 
