@@ -9,7 +9,7 @@ ROOT     := $(abspath .)
 RUN      ?= build/blocks
 IVERILOG ?= iverilog
 
-.PHONY: all rtl block test unit signoff loadstep clean
+.PHONY: all rtl block test unit signoff loadstep crossings clean
 
 all: rtl
 
@@ -43,6 +43,22 @@ loadstep: rtl
 	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet matplotlib
 	signoff sim signoff/mpvd.toml loadstep --corner typical --samples 0
 	python3 benches/lib/plot_step.py $(STEP_RUN)/step.txt doc/loadstep_typical.png
+
+# ------------------------------------------------------------------------------
+# Block benches at the crossings of the ranges, outside CI
+# ------------------------------------------------------------------------------
+CROSSINGS ?= typical ss_cold ff_hot_low ss_passives_fast ff_passives_slow
+CROSS_BENCHES ?= bias biasstart divider amp vco supervisor core
+
+crossings:
+	mkdir -p build/crossings
+	for bench in $(CROSS_BENCHES); do \
+	  for corner in $(CROSSINGS); do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+	      > build/crossings/$$bench.$$corner.txt 2>&1 || true; \
+	    tail -n 2 build/crossings/$$bench.$$corner.txt | head -n 1; \
+	  done; \
+	done
 
 # ------------------------------------------------------------------------------
 # Tests: unit tests, then the whole sign-off

@@ -26,8 +26,11 @@ XDC   conv_d conv_d 0 0 sg13_lv_nmos w=2u l=2u
 XDS   sup_d  sup_d  0 0 sg13_lv_nmos w=2u l=2u
 
 .control
-foreach vs 1.0 1.2 1.3
-  alterparam vsup = $vs
+set supplies = ( 1.0 1.2 1.3 )
+set tags     = ( at_1v0 at_1v2 at_1v3 )
+let point = 1
+while point <= 3
+  alterparam vsup = $supplies[$&point]
   reset
   op
   let ia = i(Va)*1e6
@@ -35,7 +38,13 @@ foreach vs 1.0 1.2 1.3
   let ic = i(Vc)*1e6
   let is = i(Vs)*1e6
   let idd = -i(Vdd)*1e6
-  echo "bias_dc vdd=$vs ib_amp_ua=$&ia ib_vco_ua=$&iv ib_conv_ua=$&ic ib_sup_ua=$&is idd_ua=$&idd"
+  set tag = $tags[$&point]
+  echo "ib_amp_ua_$tag = $&ia"
+  echo "ib_vco_ua_$tag = $&iv"
+  echo "ib_conv_ua_$tag = $&ic"
+  echo "ib_sup_ua_$tag = $&is"
+  echo "idd_ua_$tag = $&idd"
+  let point = point + 1
 end
 .endc
 .end

@@ -9,6 +9,9 @@ Vout vout 0 3.0
 Xd vout vfb 0 huia_divider
 .control
 op
-print v(vfb) i(Vout)
+let ratio = v(vfb)/3.0
+let iout_ua = -i(Vout)*1e6
+echo "ratio = $&ratio"
+echo "iout_ua = $&iout_ua"
 .endc
 .end

@@ -34,7 +34,12 @@ CL    flag  0     20f
 
 .control
 save v(flag) v(vout) v(vin) i(Vout) i(Vdd)
-foreach vs 1.0 1.3
+set supplies = ( 1.0 1.3 )
+set tags     = ( at_1v0 at_1v3 )
+let point = 1
+while point <= 2
+  set vs = $supplies[$&point]
+  set tag = $tags[$&point]
   alterparam vsup = $vs
   reset
   tran 20n 210u
@@ -57,6 +62,10 @@ foreach vs 1.0 1.3
   let idd_hi = -idd_high*1e6
   echo "sup_threshold vin=$vs vout_current_at_3p3_ua=$&iout_ua"
   echo "sup_threshold vin=$vs idd_with_bias_flag_low_ua=$&idd_lo idd_with_bias_flag_high_ua=$&idd_hi"
+  echo "rise_v_$tag = $&rise_v"
+  echo "fall_v_$tag = $&fall_v"
+  echo "flag_early_v_$tag = $&flag_early"
+  let point = point + 1
 end
 rusage totcputime
 rusage time
