@@ -31,14 +31,14 @@ runs named in section 3.
      - C1 and C2 raised to 420 and 290 pF; capability budgeted with gate
        charge and dead time.
      - loadstep.vout_1ma_v at every corner
-     - Met at typical (3.0006 V). slow_cold stops before a figure; the pump is short of current at 1.0 V (failures 4.6). Open.
+     - Met at typical (3.0006 V). slow_cold stops before a figure; the pump is short of current at 1.0 V (Design failures 4.6). Open.
    * - DR2
      - slow_cold at 90 to 100 MHz with 3 ns dead time: net pump current
        peaks near 80 MHz, so the top of the VCO range is positive feedback.
      - Serious
      - VCO top clamped below the current peak; dead time 1 to 2 ns.
      - loadstep at slow_cold; model pump sweep (not built)
-     - Top clamp lowered to about 42 MHz at typical (failures 2.8). The clamp does not track the VCO over corners. Open.
+     - Top clamp lowered to about 42 MHz at typical (Design failures 2.8). The clamp does not track the VCO over corners. Open.
    * - DR3
      - typical, 1.1 V, 1 mA with every upper switch thick oxide driven 0 to
        vout: 6.9 pC per period of gate charge, efficiency 38 to 44 %.
@@ -156,7 +156,7 @@ with its repair and the run that covers it. "Block bench" means a deck under
      - ``vco_corners.sp``, ``vco_stop.sp``; regulation at every corner
      - Landed. Block bench: 24.4, 21.3 and 30.8 MHz at vctrl = vref
        (typical, slow_cold, fast_hot), ceiling 90.6, 73.7 and 112.2 MHz,
-       the clock stopped at every bottom clamp (failures 3.9, 3.12).
+       the clock stopped at every bottom clamp (Design failures 3.9, 3.12).
        Whole loop: regulation at 0.5 mA holds 2.998 V (slow_cold) and
        2.988 V (fast_hot), against 2.896 and 3.165 V before. Light loads
        at fast_hot are regulated in bursts. Met.
@@ -170,7 +170,7 @@ with its repair and the run that covers it. "Block bench" means a deck under
      - core_capability row of huia_core (``benches/core.sp``)
      - Landed in the schematic. The core deck gives 0.910, 2.507 and
        3.445 mA at best (slow_cold, typical, fast_hot), so slow_cold still
-       misses 1.0 mA (failures 4.18). x2t peaks at 3.39 and 3.40 V
+       misses 1.0 mA (Design failures 4.18). x2t peaks at 3.39 and 3.40 V
        (slow_cold, fast_hot) on the core bench. Open.
    * - RV3
      - Bottom-plate estimate of 7 % against the kit's 0.5 to 0.7 %.
@@ -193,7 +193,7 @@ with its repair and the run that covers it. "Block bench" means a deck under
        and 0.34 V at fast_hot, 0.38 V for S8 at a 2 MHz clock (failures
        4.10). The stress bench prints the largest forward bias over its
        scenarios: 1.605 V at fast_hot, on XMC1's source to its well in
-       start-up (failures 4.22). Open.
+       start-up (Design failures 4.22). Open.
    * - RV5
      - The preset release at the typical start-up fired a full raise step
        past the top clamp, and vcz wound up to 0.80 V.
@@ -204,7 +204,7 @@ with its repair and the run that covers it. "Block bench" means a deck under
      - startup at every corner; stress
      - Landed. Typical start-up 3.075 V 2 us after entering the band
        (peak 3.089 V). fast_hot reads 3.118 V (peak 3.135 V, budget
-       3.20 V), and slow_cold does not start (failures 4.19). Open at the
+       3.20 V), and slow_cold does not start (Design failures 4.19). Open at the
        corners.
    * - RV6
      - Settled benches reused typical initial conditions at every corner
@@ -218,7 +218,7 @@ with its repair and the run that covers it. "Block bench" means a deck under
      - regulation, mismatch, efficiency, load and line step, start-up
      - Built. Six of ten mismatch samples are still moving after 7 us
        (11 to 65 mV to come), because the boost re-arms only inside the
-       band and the linear path needs about 20 us (failures 2.13). Open
+       band and the linear path needs about 20 us (Design failures 2.13). Open
        for the mismatch row.
    * - RV7
      - The efficiency window counted energy entering or leaving the output
@@ -248,7 +248,7 @@ with its repair and the run that covers it. "Block bench" means a deck under
        is rerun once under a stated second setting, with both logs kept.
      - every whole-loop bench
      - Landed. The remaining stops were a d_cosim event coincidence and an
-       operating point that Newton carried to NaN (failures 1.4). Against
+       operating point that Newton carried to NaN (Design failures 1.4). Against
        the tight reference the load step differs by at most 0.16 mV at
        typical and fast_hot; slow_cold was not compared. In the CI run the
        typical regulation run needs its rerun. Open for slow_cold.
