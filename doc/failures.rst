@@ -57,6 +57,13 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    load step now comes at 3 us, and the line step's settled run lasts 8 us
    with a 6 us window.
 
+1.6 Whole-loop runs without the sequencer
+   In a fresh work tree the sequencer image had not been built, and d_cosim
+   only warned that it could not open it. The runs went on with the phases
+   stuck and stopped with a timestep too small, which looked like a fault
+   of the circuit under test. The benches now refuse to start without the
+   image and fail a run whose log holds either of d_cosim's warnings.
+
 2 Error amplifier, bias and supervisor
 --------------------------------------
 

@@ -188,6 +188,34 @@ def test_rerun_of_a_deck_without_options_fails():
 
 
 # ------------------------------------------------------------------------------
+# Sequencer in the co-simulation
+# ------------------------------------------------------------------------------
+
+def test_missing_sequencer_image_is_found_in_the_log():
+    import deck
+    log = "Note: ok\n/x/huia_sequencer.vvp: Unable to open input file.\n"
+    assert deck.cosim_failure(log) == "Unable to open input file"
+
+
+def test_port_count_mismatch_is_found_in_the_log():
+    import deck
+    log = "Instance: a.xdut.aseq   Message: Warning: mismatched XSPICE/co-simulator input counts: 2/0.\n"
+    assert deck.cosim_failure(log) == "mismatched XSPICE/co-simulator"
+
+
+def test_clean_log_has_no_cosim_failure():
+    import deck
+    assert deck.cosim_failure("Initial Transient Solution\nvout 3\n") is None
+
+
+def test_deck_without_sequencer_image_fails(monkeypatch, tmp_path):
+    import deck
+    monkeypatch.setattr(deck, "SEQUENCER", tmp_path / "absent.vvp")
+    with pytest.raises(MeasureError):
+        deck.compose("t", "h.spice", "n.spice", "tran 2n 1u")
+
+
+# ------------------------------------------------------------------------------
 # Corner from the environment
 # ------------------------------------------------------------------------------
 

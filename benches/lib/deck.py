@@ -45,8 +45,23 @@ def corner():
         raise MeasureError(f"SIGNOFF_VDD is not a number: {supply}") from error
 
 
+SEQUENCER = ROOT / "build/rtl/huia_sequencer.vvp"
+
+# d_cosim only warns when it can't load the sequencer, and the run then goes
+# on with the phases stuck, so either message voids the run.
+COSIM_FAILED = re.compile(r"Unable to open input file|mismatched XSPICE/co-simulator")
+
+
+def cosim_failure(output):
+    """The co-simulator's complaint in a log, or None."""
+    match = COSIM_FAILED.search(output)
+    return match.group(0) if match else None
+
+
 def compose(title, header, netlist, body, settled=False):
     """A deck of the whole converter: models, cells, top level, bench fixture and body."""
+    if not SEQUENCER.is_file():
+        raise MeasureError(f"{SEQUENCER} is missing; run make rtl first")
     lines = [
         f"huia-doubler {title}",
         f".include {header}",
@@ -54,7 +69,7 @@ def compose(title, header, netlist, body, settled=False):
         f".include {STDCELL}",
         f".include {ROOT}/spice/huia_core.spice",
         f".include {ROOT}/spice/huia_top.spice",
-        f'.model huia_seq_cosim d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rtl/huia_sequencer.vvp"] delay={COSIM_DELAY}',
+        f'.model huia_seq_cosim d_cosim simulation="ivlng" sim_args=["{SEQUENCER}"] delay={COSIM_DELAY}',
         f".include {ROOT}/benches/lib/fixture.spice",
     ]
     if settled:
@@ -103,6 +118,9 @@ def finish(name, process, handle, directory):
     handle.close()
     log = directory / f"{name}.log"
     output = log.read_text()
+    failure = cosim_failure(output)
+    if failure:
+        raise MeasureError(f"{name}: the sequencer did not load ({failure}), see {log}")
     stopped = bool(STOPPED.search(output))
     if not stopped and (code != 0 or re.search(r"^Error", output, re.M)):
         raise MeasureError(f"{name}: ngspice failed, see {log}")
