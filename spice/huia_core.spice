@@ -26,11 +26,13 @@ Xld  d   dh  dhb vdd vhi gnd huia_level_shifter
 * S3 opens from the fast fall of bh, through a first stage on vhi. S5 closes
 * only once the S3 replica reads S3 on, because S5 closing first dumped v1
 * into the empty x2b. The S8 hard pull is taken from the S5 driver.
+* The S3 driver's closing edge is driven from vmid, about 1.75 V at ss, 0 C,
+* so its second-stage PMOS and last-stage NMOS are both 48 um.
 
 Xd2h ah  a2h vhi  gnd gnd huia_gate_driver_hv2 wn=2u  wp=4u
-Xd3  bh  g3  vhi  vmid gnd huia_gate_driver_split wn1=6u wp1=4u wn2=16u wp2=16u wn3=24u wp3=192u
+Xd3  bh  g3  vhi  vmid gnd huia_gate_driver_split wn1=12u wp1=8u wn2=16u wp2=48u wn3=48u wp3=192u
 Xd7  ch  g7  vhi  gnd gnd huia_gate_driver_hv2 wn=5u  wp=15u
-Xd5  e8  s3s g5  h8  vhi vmid gnd huia_gate_driver_and wn1=4u wp1=1u wn2=8u wp2=48u wn3=16u wp3=48u
+Xd5  e8  s3s g5  h8  vhi vmid gnd huia_gate_driver_and wn1=12u wp1=1u wn2=8u wp2=48u wn3=16u wp3=48u
 Xd8  dh  e8  vhi  gnd gnd huia_gate_driver_hv2 wn=6u  wp=16u
 
 * ------------------------------------------------------------------------------

@@ -7,13 +7,13 @@
 * ------------------------------------------------------------------------------
 * rppd and MIM set most of the dead time, so it moves little with supply.
 
-.subckt huia_delay_rc in out vdd gnd
+.subckt huia_delay_rc in out vdd gnd rl=30u
 
 XN1 r1  in  gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 XP1 r1  in  vdd vdd sg13_lv_pmos w=1u   l=0.13u
 
-* 20 kOhm into 58 fF
-XR  r1  r2  gnd rppd w=0.5u l=38.5u
+* 15.6 kOhm into 58 fF at the default length
+XR  r1  r2  gnd rppd w=0.5u l={rl}
 XC  r2  gnd cap_cmim w=6.22u l=6.22u
 
 XN2 out r2  gnd gnd sg13_lv_nmos w=0.5u l=0.13u
@@ -33,8 +33,6 @@ XP2 out r2  vdd vdd sg13_lv_pmos w=1u   l=0.13u
 * input complements
 XNI1 pan pa  gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 XPI1 pan pa  vdd vdd sg13_lv_pmos w=1u   l=0.13u
-XNI2 pbn pb  gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-XPI2 pbn pb  vdd vdd sg13_lv_pmos w=1u   l=0.13u
 XNI3 enn en  gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 XPI3 enn en  vdd vdd sg13_lv_pmos w=1u   l=0.13u
 
@@ -61,7 +59,23 @@ XPA2 pa2 pan  pa1 vdd sg13_lv_pmos w=3u   l=0.13u
 XPA3 pa3 bfd  pa2 vdd sg13_lv_pmos w=3u   l=0.13u
 XPA4 ar  s3on pa3 vdd sg13_lv_pmos w=3u   l=0.13u
 
-* B = pb and not (A delayed or en low)
+* B, C and D are held past the fall of pb, pc and pd by 23 kOhm into 58 fF.
+* This moves time from the A states, where C1 charges through two low-ohmic
+* switches, to the B states, whose stacked path has the longer time constant.
+* A then waits for the held B.
+* The hold must stay short. With 47 kOhm the end of B and the start of A fell
+* about 3 ns after the phase edge, where the simulator had grown its step to
+* 1 to 2 ns, and the whole-converter runs stopped there with a timestep too
+* small.
+XDPB pb  pbd vdd gnd huia_delay_rc rl=45u
+XDPC pc  pcd vdd gnd huia_delay_rc rl=45u
+XDPD pd  pdd vdd gnd huia_delay_rc rl=45u
+XNX1 pbn  pb   gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XNX2 pbn  pbd  gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XPX1 px1  pb   vdd vdd sg13_lv_pmos w=2u   l=0.13u
+XPX2 pbn  pbd  px1 vdd sg13_lv_pmos w=2u   l=0.13u
+
+* B = (pb or pb held) and not (A delayed or en low)
 XNB1 br  pbn  gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 XNB2 br  afd  gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 XNB3 br  enn  gnd gnd sg13_lv_nmos w=0.5u l=0.13u
@@ -73,14 +87,18 @@ XPB3 br  enn  pb2 vdd sg13_lv_pmos w=1.5u l=0.13u
 XDA  ar  afd vdd gnd huia_delay_rc
 XDB  br  bfd vdd gnd huia_delay_rc
 
-* C and D gated by B, so both sit inside it
+* C = (pc or pc held) and B, D likewise, so both sit inside B
 XNC1 cn  pc  nc1 gnd sg13_lv_nmos w=1u   l=0.13u
+XNC3 cn  pcd nc1 gnd sg13_lv_nmos w=1u   l=0.13u
 XNC2 nc1 br  gnd gnd sg13_lv_nmos w=1u   l=0.13u
-XPC1 cn  pc  vdd vdd sg13_lv_pmos w=1u   l=0.13u
+XPC1 pc1 pc  vdd vdd sg13_lv_pmos w=2u   l=0.13u
+XPC3 cn  pcd pc1 vdd sg13_lv_pmos w=2u   l=0.13u
 XPC2 cn  br  vdd vdd sg13_lv_pmos w=1u   l=0.13u
 XND1 dn  pd  nd1 gnd sg13_lv_nmos w=1u   l=0.13u
+XND3 dn  pdd nd1 gnd sg13_lv_nmos w=1u   l=0.13u
 XND2 nd1 br  gnd gnd sg13_lv_nmos w=1u   l=0.13u
-XPD1 dn  pd  vdd vdd sg13_lv_pmos w=1u   l=0.13u
+XPD1 pd1 pd  vdd vdd sg13_lv_pmos w=2u   l=0.13u
+XPD3 dn  pdd pd1 vdd sg13_lv_pmos w=2u   l=0.13u
 XPD2 dn  br  vdd vdd sg13_lv_pmos w=1u   l=0.13u
 
 * output buffers

@@ -108,6 +108,11 @@ CB2  x2t gnd 2.00p
 XNC  g2  a2h x1b  gnd  sg13_hv_nmos w=16u l=0.6u ng=4
 XPC  g2  a2  x1t  x1t  sg13_hv_pmos w=200u l=0.5u ng=40
 
+* Start-up pull-down driven from a2 (vdd). While vhi is still below a
+* threshold a2h stays low, and XRS alone is too slow to close S2 within one
+* A state, so C1 never charged and x1t never reached 2 vin.
+XNCS g2  a2  x1b  gnd  sg13_hv_nmos w=8u  l=0.6u ng=2
+
 * Start-up: holds S2 on while C1 is empty, about 6 uA from C1 while S2 is off
 XRS  g2  x1b gnd  rhigh w=0.5u l=61u
 
@@ -158,14 +163,18 @@ XN8  g8   h8  vin  gnd  sg13_hv_nmos w=120u l=0.6u ng=24
 * ------------------------------------------------------------------------------
 * Until the flag rises, vhi is topped up from x1t in every B state through
 * MC1 and MC2, so it stays well above vin and the upper switches can open
-* while vout is still low. MA only lifts vhi to vin minus a threshold before the
-* first B state. Once the flag is high, MB ties vhi to vout and MC2 opens, so
-* vout can't leak back into x1t. MB's well is on vhi to block vhi from
-* discharging into the empty output.
+* while vout is still low. MA only lifts vhi to vin minus a threshold before
+* the first B state, which is too little for the drivers at ss, 0 C, and MC1
+* needs g3 low. The diode MD therefore lifts vhi to 2 vin minus a threshold
+* from the first B state on, and the drivers start from that. Once the flag
+* is high, MB ties vhi to vout and MC2 opens, so vout can't leak back into
+* x1t. MB's well is on vhi to block vhi from discharging into the empty
+* output.
 
 XLF  flag fh fhb vdd vhi gnd huia_level_shifter
 
 XMA  vhi  vhi vin  vhi  sg13_hv_pmos w=20u  l=0.5u ng=4
+XMD  vhi  vhi x1t  vhi  sg13_hv_pmos w=20u  l=0.5u ng=4
 XMC1 mc   g3  x1t  vhi  sg13_hv_pmos w=20u  l=0.5u ng=4
 XMC2 vhi  fh  mc   vhi  sg13_hv_pmos w=20u  l=0.5u ng=4
 XMB  vhi  fhb vout vhi  sg13_hv_pmos w=100u l=0.5u ng=20
@@ -179,11 +188,14 @@ XCH  vhi  gnd cap_cmim w=182.6u l=182.6u
 * vmid is refilled from x1t in every B state and sits near 2 vin. S3 and S5
 * open with their gates at their own sources, so they are driven from vmid
 * and their gate charge costs stage 1 instead of the output. XMMA holds vmid
-* a threshold below vin at start-up. The reservoir keeps the droop per B
-* state near 0.1 V, because a lower vmid leaves S5 leaking v1 into S7 in T2.
+* a threshold below vin before the first B state and the diode XMMD a
+* threshold below 2 vin after it, until XMM takes over. The reservoir keeps
+* the droop per B state near 0.1 V, because a lower vmid leaves S5 leaking v1
+* into S7 in T2.
 
 XMM  vmid g3  x1t  vmid sg13_hv_pmos w=60u  l=0.5u ng=12
 XMMA vin  vin  vmid gnd  sg13_hv_nmos w=4u   l=0.6u
+XMMD vmid vmid x1t  vmid sg13_hv_pmos w=10u  l=0.5u ng=2
 XRL8 vmid x1t  gnd  rhigh w=0.5u l=3680u
 
 * reservoir, 40 pF
