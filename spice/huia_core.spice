@@ -34,19 +34,6 @@ Xd5  e8  s3s g5  h8  vhi vmid gnd huia_gate_driver_and wn1=4u wp1=1u wn2=8u wp2=
 Xd8  dh  e8  vhi  gnd gnd huia_gate_driver_hv2 wn=6u  wp=16u
 
 * ------------------------------------------------------------------------------
-* Wire loads, estimate
-* ------------------------------------------------------------------------------
-
-CWBH bh  gnd 10f
-CWCH ch  gnd 10f
-CWDH dh  gnd 10f
-CWBB bhb gnd 10f
-CWAH ah  gnd 10f
-CWA2 a2  gnd 30f
-CWH8 h8  gnd 30f
-CWA3 a2h gnd 30f
-
-* ------------------------------------------------------------------------------
 * Power stage
 * ------------------------------------------------------------------------------
 

@@ -7,7 +7,8 @@
 * ------------------------------------------------------------------------------
 * Two long-channel stages pad the delay to that of the level shifter and
 * high-side driver at vhi = 2.5 to 3.3 V, then three inverters tapered by four.
-* wn and wp size the last stage.
+* wn and wp size the last stage. The first two taper widths are rounded up to
+* 10 nm, because the kit's generators draw no finger off that grid.
 
 .subckt huia_gate_driver_lv in out vdd gnd wn=2u wp=6u
 
@@ -18,11 +19,11 @@ XND2 d2  d1  gnd gnd sg13_lv_nmos w=0.3u l=1u
 XPD2 d2  d1  vdd vdd sg13_lv_pmos w=0.6u l=1u
 
 * taper
-XN1 n1  d2  gnd gnd sg13_lv_nmos w={max(wn/16,0.15u)} l=0.13u
-XP1 n1  d2  vdd vdd sg13_lv_pmos w={max(wp/16,0.15u)} l=0.13u
+XN1 n1  d2  gnd gnd sg13_lv_nmos w={max(ceil(wn/160n-0.001)*10n,0.15u)} l=0.13u
+XP1 n1  d2  vdd vdd sg13_lv_pmos w={max(ceil(wp/160n-0.001)*10n,0.15u)} l=0.13u
 
-XN2 n2  n1  gnd gnd sg13_lv_nmos w={max(wn/4,0.15u)}  l=0.13u
-XP2 n2  n1  vdd vdd sg13_lv_pmos w={max(wp/4,0.15u)}  l=0.13u
+XN2 n2  n1  gnd gnd sg13_lv_nmos w={max(ceil(wn/40n-0.001)*10n,0.15u)}  l=0.13u
+XP2 n2  n1  vdd vdd sg13_lv_pmos w={max(ceil(wp/40n-0.001)*10n,0.15u)}  l=0.13u
 
 XN3 out n2  gnd gnd sg13_lv_nmos w={wn} l=0.13u ng={max(1,floor(wn/2u))}
 XP3 out n2  vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={max(1,floor(wp/2u))}

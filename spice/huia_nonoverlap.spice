@@ -97,13 +97,4 @@ XPO5 c   cn  vdd vdd sg13_lv_pmos w=2u   l=0.13u
 XNO6 d   dn  gnd gnd sg13_lv_nmos w=1u   l=0.13u
 XPO6 d   dn  vdd vdd sg13_lv_pmos w=2u   l=0.13u
 
-* wire loads, estimate
-CWA  a   gnd 20f
-CWAN an  gnd 20f
-CWB  b   gnd 20f
-CWC  c   gnd 20f
-CWCN cn  gnd 20f
-CWD  d   gnd 20f
-CWS  s3on gnd 5f
-
 .ends huia_nonoverlap

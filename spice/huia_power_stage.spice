@@ -79,23 +79,11 @@ XRW8 w8  vout gnd rhigh w=0.5u l=3680u
 * ------------------------------------------------------------------------------
 * C2 has its bottom plate on x2t, which swings far less than x2b.
 
-* C1  420 pF
-XC1A x1t x1b cap_cmim w=264.6u l=264.6u
-XC1B x1t x1b cap_cmim w=264.6u l=264.6u
-XC1C x1t x1b cap_cmim w=264.6u l=264.6u
-XC1D x1t x1b cap_cmim w=264.6u l=264.6u
-CB1  x1b gnd 2.92p
+* C1  420 pF, units below the 5625 um2 limit of one MIM
+XC1  x1t x1b cap_cmim w=74.84u l=74.84u m=50
 
 * C2  290 pF
-XC2A x2b x2t cap_cmim w=310.9u l=310.9u
-XC2B x2b x2t cap_cmim w=310.9u l=310.9u
-CB2  x2t gnd 2.00p
-
-* CB1 and CB2 are the Metal5 bottom plates over Metal1, estimate until
-* extraction. Metal2 to Metal4 are kept out from under both arrays. Each plate
-* is 10 aF/um2 of area plus 27.5 aF/um of edge: 2.80 + 0.12 pF for C1 (four
-* 264.6 um squares) and 1.93 + 0.07 pF for C2 (two 310.9 um squares), about
-* 0.7 % of each.
+XC2  x2b x2t cap_cmim w=74.32u l=74.32u m=35
 
 * ------------------------------------------------------------------------------
 * S2 driver in the C1 domain
@@ -171,7 +159,7 @@ XMC2 vhi  fh  mc   vhi  sg13_hv_pmos w=20u  l=0.5u ng=4
 XMB  vhi  fhb vout vhi  sg13_hv_pmos w=100u l=0.5u ng=20
 
 * reservoir, bottom plate on gnd
-XCH  vhi  gnd cap_cmim w=182.6u l=182.6u
+XCH  vhi  gnd cap_cmim w=74.55u l=74.55u m=6
 
 * ------------------------------------------------------------------------------
 * Middle rail for the S3 and S5 drivers
@@ -187,7 +175,7 @@ XMMA vin  vin  vmid gnd  sg13_hv_nmos w=4u   l=0.6u
 XRL8 vmid x1t  gnd  rhigh w=0.5u l=3680u
 
 * reservoir, 40 pF
-XCM  vmid gnd cap_cmim w=163.3u l=163.3u
+XCM  vmid gnd cap_cmim w=66.67u l=66.67u m=6
 
 * ------------------------------------------------------------------------------
 * DC leakers
@@ -203,27 +191,5 @@ XRL4 v1   x1t  gnd  rhigh w=0.5u l=3680u
 XRL5 x2b  gnd  gnd  rhigh w=0.5u l=3680u
 XRL6 x2t  x2b  gnd  rhigh w=0.5u l=3680u
 XRL7 mc   vhi  gnd  rhigh w=0.5u l=3680u
-
-* ------------------------------------------------------------------------------
-* Wire loads, estimate
-* ------------------------------------------------------------------------------
-
-CWX1B x1b gnd 0.5p
-CWX1T x1t gnd 0.5p
-CWV1  v1  gnd 0.5p
-CWX2B x2b gnd 0.5p
-CWX2T x2t gnd 0.5p
-CWG1  g1  gnd 0.1p
-CWG2  g2  gnd 0.1p
-CWG3  g3  gnd 0.1p
-CWG4  g4  gnd 0.1p
-CWG5  g5  gnd 0.1p
-CWG6  g6  gnd 0.1p
-CWG7  g7  gnd 0.1p
-CWG8  g8  gnd 0.1p
-CWC6  c6p gnd 20f
-CWE8  e8  gnd 20f
-CWS3  s3s gnd 5f
-CWHI  vhi gnd 0.2p
 
 .ends huia_power_stage

@@ -13,6 +13,7 @@ core enable low then high from the settled output
 .include spice/huia_nonoverlap.spice
 .include spice/huia_power_stage.spice
 .include spice/huia_core.spice
+.include spice/huia_core_wires.spice
 .include spice/huia_input_cap.spice
 .include spice/huia_output_cap.spice
 
@@ -58,6 +59,14 @@ Xif  flag fln vdd 0 sg13g2_inv_2
 * ------------------------------------------------------------------------------
 
 Xcore vin vdd vout vhi 0 pa pb pc pd en flag huia_core
+
+* wire loads of the schematic core, on its inner nodes
+Xwires   xcore.bh xcore.ch xcore.dh xcore.bhb xcore.ah xcore.a2 xcore.h8 xcore.a2h
++ xcore.a xcore.an xcore.b xcore.c xcore.cn xcore.d
++ xcore.xnov.s3on xcore.xps.x1b xcore.xps.x1t xcore.xps.v1 xcore.xps.x2b
++ xcore.xps.x2t xcore.g1 xcore.xps.g2 xcore.g3 xcore.g4 xcore.g5
++ xcore.xps.g6 xcore.g7 xcore.xps.g8 xcore.xps.c6p xcore.e8
++ xcore.s3s vhi 0 huia_core_wires
 
 .ic v(vout)=3.0 v(vhi)=3.0 v(xcore.xps.x1t)=1.2 v(xcore.xps.x1b)=0 v(xcore.xps.x2t)=2.3 v(xcore.xps.x2b)=0 v(xcore.xps.v1)=2.3
 

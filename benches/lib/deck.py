@@ -53,6 +53,7 @@ def compose(title, header, netlist, body, settled=False):
         f".include {netlist}",
         f".include {STDCELL}",
         f".include {ROOT}/spice/huia_core.spice",
+        f".include {ROOT}/spice/huia_core_wires.spice",
         f".include {ROOT}/spice/huia_top.spice",
         f'.model huia_seq_cosim d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rtl/huia_sequencer.vvp"] delay={COSIM_DELAY}',
         f".include {ROOT}/benches/lib/fixture.spice",
