@@ -9,7 +9,7 @@ ROOT     := $(abspath .)
 RUN      ?= build/blocks
 IVERILOG ?= iverilog
 
-.PHONY: all rtl block test unit signoff loadstep clean
+.PHONY: all rtl layout block test unit signoff loadstep clean
 
 all: rtl
 
@@ -21,6 +21,23 @@ rtl: build/rtl/huia_sequencer.vvp
 build/rtl/huia_sequencer.vvp: rtl/huia_sequencer.sv rtl/huia_sequencer_cosim.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s huia_sequencer_cosim -o $@ $^
+
+# ------------------------------------------------------------------------------
+# Drawn core and the merged netlist that its benches run on
+# ------------------------------------------------------------------------------
+LAY := build/lay
+
+layout: $(LAY)/huia_core_merged.spice
+
+$(LAY)/huia_core.gds: layout/build.sh layout/huia_core.tcl layout/resistor_marks.py
+	layout/build.sh $(LAY) huia_core
+
+# An empty core_netlist makes signoff write Magic's netlist, not the merged one.
+build/extracted/huia_core.spice: $(LAY)/huia_core.gds $(wildcard spice/*.spice)
+	signoff extract signoff/huia_core.toml huia_core -D core_netlist=
+
+$(LAY)/huia_core_merged.spice: build/extracted/huia_core.spice layout/merge.py
+	python3 layout/merge.py $< $@
 
 # ------------------------------------------------------------------------------
 # One block bench by hand:  make block B=benches/blocks/vco.sp RUN=build/w1
@@ -53,7 +70,7 @@ unit:
 	python3 -c "import pytest" 2>/dev/null || python3 -m pip install --quiet pytest
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff lock
 	signoff run signoff/huia_core.toml 2>&1 | tee build/signoff_core.log
 	signoff run signoff/mpvd.toml 2>&1 | tee build/signoff.log
