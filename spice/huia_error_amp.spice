@@ -153,9 +153,29 @@ XHB0  flagb  flag   vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
 XHB1  flagb  flag   gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
 XHI0  hsrc   pref   vdd    vdd    sg13_lv_pmos w=2u   l=4u
 XHI1  hmid   flagb  hsrc   vdd    sg13_lv_pmos w=0.3u l=0.13u
-XHI3  settle raise  hmid   vdd    sg13_lv_pmos w=0.3u l=0.13u
+XHI4  hseen  seenb  hmid   vdd    sg13_lv_pmos w=0.3u l=0.13u
+XHI3  settle raise  hseen  vdd    sg13_lv_pmos w=0.3u l=0.13u
 XHI2  settle flagb  gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
 XCH   settle gnd    cap_cmim w=10u l=10u
+
+* The hold capacitor waits for a first raise after the flag. The window reads
+* the drop across Rz, which the preset leaves at zero, so the window sees the
+* band for the first 0.1 us or so after the flag and the hold-off could end
+* before the climb began. An en-low preset with the flag high counts as seen.
+XHS0  seen   flagb  gnd    gnd    sg13_lv_nmos w=0.3u l=0.5u
+XHS1  sset   flagb  vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
+XHS2  seen   riseb  sset   vdd    sg13_lv_pmos w=0.3u l=0.13u
+XHS3  seen   en     sset   vdd    sg13_lv_pmos w=0.3u l=0.13u
+XCS   seen   gnd    cap_cmim w=6u l=6u
+XHS4  seenb  seen   vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
+XHS5  seenb  seen   gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
+
+* done: the first step after the flag has ended (timer tripped)
+XDN0  done   flagb  gnd    gnd    sg13_lv_nmos w=0.3u l=0.5u
+XDN1  done   armed  sset   vdd    sg13_lv_pmos w=0.3u l=0.13u
+XDN2  done   en     sset   vdd    sg13_lv_pmos w=0.3u l=0.13u
+XCD   done   gnd    cap_cmim w=6u l=6u
+
 * threshold detector, 50 nA load
 XHD0  hold   settle gnd    gnd    sg13_lv_nmos w=0.3u l=2u
 XHD1  hold   pref   vdd    vdd    sg13_lv_pmos w=0.4u l=4u
@@ -170,34 +190,49 @@ XAR4  arm    armb   vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
 XAR5  arm    armb   gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
 
 * ------------------------------------------------------------------------------
-* Boost error filter
+* Boost error filters
 * ------------------------------------------------------------------------------
-* 2 MOhm and 0.5 pF average the output over about one packet at 0.1 mA
-XRF1  vfb    vfilt  gnd    rhigh  w=0.5u l=616u
-XCF   vfilt  gnd    cap_cmim w=18u l=18u
+* The boost reads the drop across Rz, which is the amplifier's own output
+* current, so the band is centred on the loop's operating point whatever the
+* input offsets. Both ends are filtered alike, because a boost moves vcz at
+* about 0.7 V/us and a lag on one end alone would read as an error.
+* 2 MOhm and 0.5 pF average over about one packet at 0.1 mA
+XRF1  vctrl  vcf    gnd    rhigh  w=0.5u l=616u
+XCF1  vcf    gnd    cap_cmim w=18u l=18u
+XRF2  vcz    vzf    gnd    rhigh  w=0.5u l=616u
+XCF2  vzf    gnd    cap_cmim w=18u l=18u
+* After the flag both filters are bypassed until the first boost step has
+* ended. At the end of the start-up climb vctrl falls off the top clamp
+* faster than 0.2 V/us, and a filtered vcf held the lower step back by about
+* 1.5 us. Filters opened at the arm edge split that step in two, because the
+* lagging vcf read the band again after the first 0.1 us.
+XFS1  vcf    done   vctrl  vdd    sg13_lv_pmos w=1u   l=0.5u
+XFS2  vzf    done   vcz    vdd    sg13_lv_pmos w=1u   l=0.5u
 
 * ------------------------------------------------------------------------------
 * Boost window comparator
 * ------------------------------------------------------------------------------
-* Each side compares one branch current with 9/8 of the other. In weak
-* inversion that ratio is n Vt ln(9/8), about 4 mV at vfb, which is the band.
-* The sinks are sg13_hv for their output resistance: an sg13_lv sink moves
-* by more than the 12 % margin across the comparator's swing.
+* Each side compares one branch current with 19/8 of the other. In weak
+* inversion that ratio is n Vt ln(19/8), about 28 mV across Rz or 4 mV at
+* vfb with gm Rz near 7, which is the band. The sinks are sg13_hv for their
+* output resistance, since an sg13_lv sink moves too far across the swing.
+* They are 1/2 um because the gate load of 2/4 um sinks on qonen and qtwon
+* held the window about 0.3 us behind the error.
 XQT0  qtail  ibias  gnd    gnd    sg13_lv_nmos w=1u   l=4u
-XQP1  qone   vfilt  qtail  gnd    sg13_lv_nmos w=8u   l=2u
-XQP2  qtwo   vref   qtail  gnd    sg13_lv_nmos w=8u   l=2u
+XQP1  qone   vzf    qtail  gnd    sg13_lv_nmos w=8u   l=2u
+XQP2  qtwo   vcf    qtail  gnd    sg13_lv_nmos w=8u   l=2u
 XQL1  qone   qone   vdd    vdd    sg13_lv_pmos w=2u   l=4u
 XQL2  qtwo   qtwo   vdd    vdd    sg13_lv_pmos w=2u   l=4u
 XQC1  qonen  qone   vdd    vdd    sg13_lv_pmos w=2u   l=4u
 XQC2  qtwon  qtwo   vdd    vdd    sg13_lv_pmos w=2u   l=4u
-XQD1  qonen  qonen  gnd    gnd    sg13_hv_nmos w=2u   l=4u   m=8
-XQD2  qtwon  qtwon  gnd    gnd    sg13_hv_nmos w=2u   l=4u   m=8
-* raise: vfb low
+XQD1  qonen  qonen  gnd    gnd    sg13_hv_nmos w=1u   l=2u   m=8
+XQD2  qtwon  qtwon  gnd    gnd    sg13_hv_nmos w=1u   l=2u   m=8
+* raise: vctrl above vcz
 XQU1  rise   qtwo   vdd    vdd    sg13_lv_pmos w=2u   l=4u
-XQU2  rise   qonen  gnd    gnd    sg13_hv_nmos w=2u   l=4u   m=9
-* lower: vfb high
+XQU2  rise   qonen  gnd    gnd    sg13_hv_nmos w=1u   l=2u   m=19
+* lower: vctrl below vcz
 XQW1  fall   qone   vdd    vdd    sg13_lv_pmos w=2u   l=4u
-XQW2  fall   qtwon  gnd    gnd    sg13_hv_nmos w=2u   l=4u   m=9
+XQW2  fall   qtwon  gnd    gnd    sg13_hv_nmos w=1u   l=2u   m=19
 
 * ------------------------------------------------------------------------------
 * Boost logic
@@ -225,27 +260,47 @@ XAI1  inband any    gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
 * A constant boost hunts at 0.1 mA: the output can fall only at Iload/Cout
 * (13 mV/us), so the boost winds vctrl far past its target before the averaged
 * error turns, and the opposite boost then fires. Each boost event is therefore
-* a single step of about 0.19 V on Cz, a decade of clock at typical. The
-* timer charges Ct while the error is outside the band and cuts the boost at
-* the threshold of XTD0, and it only bleeds back (about 6 us for a full step)
-* while the error is inside the band. Step = (Iboost/Icharge) (Ct/Cz) Vth, so
-* it does not depend on the reference current; move it by Ct.
+* a single step of about a decade of clock. The timer charges Ct while the
+* error is outside the band and cuts the boost when it reaches vthr, and it
+* only bleeds back (about 9 us for a full step) while the error is inside the
+* band. Step = (Iboost/Icharge) (Ct/Cz) vthr. Iboost and Icharge both come
+* from vgate, and vthr is mostly a bias unit current on rppd, so the step
+* grows with n Vt as the VCO's volts per e-fold (Vk) do over the corners.
+* Move it by Ct.
 * The timer charges only on a side whose tap is still free. While Cz rests on
 * the top tap after start-up the output climbs with the error outside the
 * band for microseconds, and a timer run out by then left no boost to stop
 * the overshoot.
 XTI0  chsrc  vgate  vdd    vdd    sg13_lv_pmos w=2u   l=4u   m=4
+XTI9  chon   armedb chsrc  vdd    sg13_lv_pmos w=0.3u l=0.13u
 XTI1  timer  riseb  chup   vdd    sg13_lv_pmos w=0.3u l=0.13u
-XTI6  chup   topheld chsrc vdd    sg13_lv_pmos w=0.3u l=0.13u
+XTI6  chup   topheld chon  vdd    sg13_lv_pmos w=0.3u l=0.13u
 XTI7  timer  fallb  chdn   vdd    sg13_lv_pmos w=0.3u l=0.13u
-XTI8  chdn   botheld chsrc vdd    sg13_lv_pmos w=0.3u l=0.13u
+XTI8  chdn   botheld chon  vdd    sg13_lv_pmos w=0.3u l=0.13u
 XTI2  timer  inband bleed  gnd    sg13_lv_nmos w=0.3u l=0.13u
 XTI3  bleed  ibias  gnd    gnd    sg13_lv_nmos w=0.3u l=20u
 XTI4  timer  armb   gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
-XTI5  timer  timer  gnd    gnd    sg13_lv_nmos w=1u   l=2u
-XCT   timer  gnd    cap_cmim w=27u l=27u
-* threshold detector, 50 nA load
-XTD0  armed  timer  gnd    gnd    sg13_lv_nmos w=0.3u l=2u
+XCT   timer  gnd    cap_cmim w=26u l=26u
+
+* vthr, 1.25 uA on 187 kOhm while armed and 1 uA once spent. The charge
+* stops when the timer trips, so the 20 % drop keeps a resting timer clear
+* of the threshold against leakage. Three fifths of the current come from
+* the bias unit and two fifths from vgate, because the unit alone spreads
+* the step 2.3 times over the corners against 1.5 times for Vk.
+XTR0  vthr   pref   vdd    vdd    sg13_lv_pmos w=2u   l=4u   m=2
+XTR3  vthr   vgate  vdd    vdd    sg13_lv_pmos w=2u   l=4u   m=2
+XTR1  thadd  pref   vdd    vdd    sg13_lv_pmos w=2u   l=4u
+XTR2  vthr   armedb thadd  vdd    sg13_lv_pmos w=0.3u l=0.13u
+XTRR  vthr   gnd    gnd    rppd   w=0.5u l=364u
+
+* threshold comparator, PMOS pair for the low timer voltage
+XTC0  ctail  pref   vdd    vdd    sg13_lv_pmos w=2u   l=4u   m=2
+XTC1  cone   timer  ctail  vdd    sg13_lv_pmos w=4u   l=1u
+XTC2  ctwo   vthr   ctail  vdd    sg13_lv_pmos w=4u   l=1u
+XTC3  cone   cone   gnd    gnd    sg13_lv_nmos w=1u   l=2u
+XTC4  ctwo   cone   gnd    gnd    sg13_lv_nmos w=1u   l=2u
+* gain stage, 50 nA load
+XTD0  armed  ctwo   gnd    gnd    sg13_lv_nmos w=0.3u l=2u
 XTD1  armed  pref   vdd    vdd    sg13_lv_pmos w=0.4u l=4u
 XTD2  armedb armed  vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
 XTD3  armedb armed  gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
@@ -309,7 +364,8 @@ XBRC  bpref  vdd    cap_cmim w=26u l=26u
 XBRD  bnref  gnd    cap_cmim w=26u l=26u
 XBU0  upsrc  bpref  vdd    vdd    sg13_lv_pmos w=4u   l=1u   m=20
 XBU1  vcz    fireub upsrc  vdd    sg13_lv_pmos w=4u   l=0.5u
-XBD0  dnsrc  bnref  gnd    gnd    sg13_lv_nmos w=2u   l=1u   m=20
+* 25 fingers against 20 up, which the switch pair's drop needs to match
+XBD0  dnsrc  bnref  gnd    gnd    sg13_lv_nmos w=2u   l=1u   m=25
 * two switches in series to cut the off-state leak at ff and 85 C (40 nA from
 * one switch, against a 70 MOhm output)
 XBD1  vcz    fired  dnmid  gnd    sg13_lv_nmos w=4u   l=0.5u

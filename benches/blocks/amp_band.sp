@@ -26,6 +26,10 @@ Vflag flag  0     {vsup}
 Xa    vdd   0     vfb  vref  vctrl en flag ibamp huia_error_amp
 * VCO gate, estimate
 CL    vctrl 0     100f
+* The window reads the drop across Rz, which a DC sweep leaves at zero with
+* Cz open. Cz's node is therefore held mid-range, and the amplifier's current
+* then flows through Rz into this source.
+Vcz   xa.vcz 0    0.5
 
 .control
 save v(xa.raise) v(xa.lower)

@@ -16,10 +16,12 @@ XDK   clamp clamp 0 0 sg13_lv_nmos w=2u l=2u
 XDC   conv  conv  0 0 sg13_lv_nmos w=2u l=2u
 XDS   sup   sup   0 0 sg13_lv_nmos w=2u l=2u
 
-* vfb 20 mV high from 5 to 15 us (a full lower step from vref), 20 mV low
-* from 25 to 35 us (a full raise step from near the bottom), and low again
-* from 40 us, which fires a raise step near the top after 5 us in band
-Vfb   vfbsrc 0    pwl(0 0.6 5u 0.6 5.01u 0.62 15u 0.62 15.01u 0.6
+* vfb 20 mV low until 3 us, so the release hold-off sees a raise as after a
+* start-up climb, 20 mV high from 5 to 15 us (a full lower step from vref),
+* 20 mV low from 25 to 35 us (a full raise step from near the bottom), and
+* low again from 40 us, which fires a raise step near the top after 5 us in
+* band
+Vfb   vfbsrc 0    pwl(0 0.58 3u 0.58 3.01u 0.6 5u 0.6 5.01u 0.62 15u 0.62 15.01u 0.6
 +                     25u 0.6 25.01u 0.58 35u 0.58 35.01u 0.6
 +                     40u 0.6 40.01u 0.58 50u 0.58)
 Rfb   vfbsrc vfb  240k
