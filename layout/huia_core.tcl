@@ -558,7 +558,8 @@ proc draw_spines {ports} {
 # ------------------------------------------------------------------------------
 # Each returns the specs of one subcircuit, with its inner nets named under
 # its instance. Copies of one subcircuit are drawn alike, so the two halves
-# of a level shifter and the two dead-time delays match.
+# of a level shifter, the two dead-time delays and the three hold delays
+# match.
 
 proc fingers {w unit} {
     return [expr {max(1, int(floor($w / $unit + 1e-9)))}]
@@ -637,10 +638,10 @@ proc inverter {p in out vdd gnd wn wp} {
         [list mos ${p}p lv_pmos $wp 0.13 1 $out $in $vdd $vdd]]
 }
 
-proc delay_rc {p in out vdd gnd} {
+proc delay_rc {p in out vdd gnd {rl 30}} {
     return [concat \
         [inverter ${p}1 $in $p/r1 $vdd $gnd 0.5 1] \
-        [list [list res ${p}r rppd 38.5 0.5 $p/r1 $p/r2 $gnd]] \
+        [list [list res ${p}r rppd $rl 0.5 $p/r1 $p/r2 $gnd]] \
         [list [list mim ${p}c 6.22 1 1 $p/r2 $gnd]] \
         [inverter ${p}2 $p/r2 $out $vdd $gnd 0.5 1]]
 }
@@ -648,7 +649,6 @@ proc delay_rc {p in out vdd gnd} {
 proc nonoverlap {p pa pb pc pd en s3s a an b bn c cn d vdd gnd} {
     set inputs [concat \
         [inverter ${p}i1 $pa $p/pan $vdd $gnd 0.5 1] \
-        [inverter ${p}i2 $pb $p/pbn $vdd $gnd 0.5 1] \
         [inverter ${p}i3 $en $p/enn $vdd $gnd 0.5 1] \
         [list \
             [list res ${p}rk rhigh 368 0.5 $s3s $gnd $gnd] \
@@ -666,6 +666,10 @@ proc nonoverlap {p pa pb pc pd en s3s a an b bn c cn d vdd gnd} {
         [list mos ${p}pa2 lv_pmos 3   0.13 1 $p/pa2 $p/pan  $p/pa1 $vdd] \
         [list mos ${p}pa3 lv_pmos 3   0.13 1 $p/pa3 $p/bfd  $p/pa2 $vdd] \
         [list mos ${p}pa4 lv_pmos 3   0.13 1 $p/ar  $p/s3on $p/pa3 $vdd] \
+        [list mos ${p}nx1 lv_nmos 0.5 0.13 1 $p/pbn $pb     $gnd  $gnd] \
+        [list mos ${p}nx2 lv_nmos 0.5 0.13 1 $p/pbn $p/pbd  $gnd  $gnd] \
+        [list mos ${p}px1 lv_pmos 2   0.13 1 $p/px1 $pb     $vdd  $vdd] \
+        [list mos ${p}px2 lv_pmos 2   0.13 1 $p/pbn $p/pbd  $p/px1 $vdd] \
         [list mos ${p}nb1 lv_nmos 0.5 0.13 1 $p/br  $p/pbn  $gnd  $gnd] \
         [list mos ${p}nb2 lv_nmos 0.5 0.13 1 $p/br  $p/afd  $gnd  $gnd] \
         [list mos ${p}nb3 lv_nmos 0.5 0.13 1 $p/br  $p/enn  $gnd  $gnd] \
@@ -673,19 +677,28 @@ proc nonoverlap {p pa pb pc pd en s3s a an b bn c cn d vdd gnd} {
         [list mos ${p}pb2 lv_pmos 1.5 0.13 1 $p/pb2 $p/afd  $p/pb1 $vdd] \
         [list mos ${p}pb3 lv_pmos 1.5 0.13 1 $p/br  $p/enn  $p/pb2 $vdd]]
 
+    set holds [concat \
+        [delay_rc ${p}dpb $pb $p/pbd $vdd $gnd 45] \
+        [delay_rc ${p}dpc $pc $p/pcd $vdd $gnd 45] \
+        [delay_rc ${p}dpd $pd $p/pdd $vdd $gnd 45]]
+
     set delays [concat \
         [delay_rc ${p}da $p/ar $p/afd $vdd $gnd] \
         [delay_rc ${p}db $p/br $p/bfd $vdd $gnd]]
 
     set outputs [list \
-        [list mos ${p}nc1 lv_nmos 1 0.13 1 $cn    $pc   $p/nc1 $gnd] \
-        [list mos ${p}nc2 lv_nmos 1 0.13 1 $p/nc1 $p/br $gnd   $gnd] \
-        [list mos ${p}pc1 lv_pmos 1 0.13 1 $cn    $pc   $vdd   $vdd] \
-        [list mos ${p}pc2 lv_pmos 1 0.13 1 $cn    $p/br $vdd   $vdd] \
-        [list mos ${p}nd1 lv_nmos 1 0.13 1 $p/dn  $pd   $p/nd1 $gnd] \
-        [list mos ${p}nd2 lv_nmos 1 0.13 1 $p/nd1 $p/br $gnd   $gnd] \
-        [list mos ${p}pd1 lv_pmos 1 0.13 1 $p/dn  $pd   $vdd   $vdd] \
-        [list mos ${p}pd2 lv_pmos 1 0.13 1 $p/dn  $p/br $vdd   $vdd]]
+        [list mos ${p}nc1 lv_nmos 1 0.13 1 $cn    $pc    $p/nc1 $gnd] \
+        [list mos ${p}nc3 lv_nmos 1 0.13 1 $cn    $p/pcd $p/nc1 $gnd] \
+        [list mos ${p}nc2 lv_nmos 1 0.13 1 $p/nc1 $p/br  $gnd   $gnd] \
+        [list mos ${p}pc1 lv_pmos 2 0.13 1 $p/pc1 $pc    $vdd   $vdd] \
+        [list mos ${p}pc3 lv_pmos 2 0.13 1 $cn    $p/pcd $p/pc1 $vdd] \
+        [list mos ${p}pc2 lv_pmos 1 0.13 1 $cn    $p/br  $vdd   $vdd] \
+        [list mos ${p}nd1 lv_nmos 1 0.13 1 $p/dn  $pd    $p/nd1 $gnd] \
+        [list mos ${p}nd3 lv_nmos 1 0.13 1 $p/dn  $p/pdd $p/nd1 $gnd] \
+        [list mos ${p}nd2 lv_nmos 1 0.13 1 $p/nd1 $p/br  $gnd   $gnd] \
+        [list mos ${p}pd1 lv_pmos 2 0.13 1 $p/pd1 $pd    $vdd   $vdd] \
+        [list mos ${p}pd3 lv_pmos 2 0.13 1 $p/dn  $p/pdd $p/pd1 $vdd] \
+        [list mos ${p}pd2 lv_pmos 1 0.13 1 $p/dn  $p/br  $vdd   $vdd]]
     set buffers [concat \
         [inverter ${p}o1 $p/ar $an $vdd $gnd 2 2] \
         [inverter ${p}o2 $an   $a  $vdd $gnd 1 4] \
@@ -693,7 +706,7 @@ proc nonoverlap {p pa pb pc pd en s3s a an b bn c cn d vdd gnd} {
         [inverter ${p}o4 $bn   $b  $vdd $gnd 1 2] \
         [inverter ${p}o5 $cn   $c  $vdd $gnd 1 2] \
         [inverter ${p}o6 $p/dn $d  $vdd $gnd 1 2]]
-    return [list $inputs $gates $delays $outputs $buffers]
+    return [list $inputs $holds $gates $delays $outputs $buffers]
 }
 
 proc power_stage {p vin vdd vout vhi vmid gnd g1 a2 a2h g3 g4 g5 c6h g7 e8 h8 flag s3s} {
@@ -710,7 +723,8 @@ proc power_stage {p vin vdd vout vhi vmid gnd g1 a2 a2h g3 g4 g5 c6h g7 e8 h8 fl
         [list mos ${p}w3b hv_pmos 2   0.5 1   w3   x1t  v1   w3] \
         [list mos ${p}w3c hv_pmos 10  0.5 2   w3   $g3  x1t  w3] \
         [list mos ${p}mm  hv_pmos 60  0.5 12  $vmid $g3 x1t  $vmid] \
-        [list mos ${p}mma hv_nmos 4   0.6 1   $vin $vin $vmid $gnd]]
+        [list mos ${p}mma hv_nmos 4   0.6 1   $vin $vin $vmid $gnd] \
+        [list mos ${p}mmd hv_pmos 10  0.5 2   $vmid $vmid x1t $vmid]]
 
     set stage2 [list \
         [list mos ${p}s5  hv_pmos 840 0.5 168 x2b $g5 v1  v1] \
@@ -731,7 +745,8 @@ proc power_stage {p vin vdd vout vhi vmid gnd g1 a2 a2h g3 g4 g5 c6h g7 e8 h8 fl
     set local [concat \
         [list \
             [list mos ${p}nc hv_nmos 16  0.6 4  g2 $a2h x1b $gnd] \
-            [list mos ${p}pc hv_pmos 200 0.5 40 g2 $a2  x1t x1t]] \
+            [list mos ${p}pc hv_pmos 200 0.5 40 g2 $a2  x1t x1t] \
+            [list mos ${p}ncs hv_nmos 8  0.6 2  g2 $a2  x1b $gnd]] \
         [driver_hv2 ${p}d6p $c6h c6p $vhi $gnd x2b 3 8] \
         [list \
             [list mos ${p}n6a hv_nmos 16 0.6 4 g6 $vhi n6  $gnd] \
@@ -750,6 +765,7 @@ proc power_stage {p vin vdd vout vhi vmid gnd g1 a2 a2h g3 g4 g5 c6h g7 e8 h8 fl
         [level_shifter ${p}lf $flag fh fhb $vdd $vhi $gnd] \
         [list \
             [list mos ${p}ma  hv_pmos 20  0.5 4  $vhi $vhi $vin $vhi] \
+            [list mos ${p}md  hv_pmos 20  0.5 4  $vhi $vhi x1t  $vhi] \
             [list mos ${p}mc1 hv_pmos 20  0.5 4  mc   $g3  x1t  $vhi] \
             [list mos ${p}mc2 hv_pmos 20  0.5 4  $vhi fh   mc   $vhi] \
             [list mos ${p}mb  hv_pmos 100 0.5 20 $vhi fhb  $vout $vhi]]]
@@ -799,8 +815,8 @@ proc core {} {
         [driver_hv2 d7  ch g7  vhi gnd gnd 5 15] \
         [driver_hv2 d8  dh e8  vhi gnd gnd 6 16]]
     lappend rows [concat \
-        [driver_split d3 bh g3 vhi vmid gnd 6 4 16 16 24 192] \
-        [driver_and d5 e8 s3s g5 h8 vhi vmid gnd 4 1 8 48 16 48]]
+        [driver_split d3 bh g3 vhi vmid gnd 12 8 16 48 48 192] \
+        [driver_and d5 e8 s3s g5 h8 vhi vmid gnd 12 1 8 48 16 48]]
     lappend rows {*}[power_stage ps vin vdd vout vhi vmid gnd g1 a2 a2h g3 g4 g5 \
         ch g7 e8 h8 flag s3s]
     return $rows
