@@ -9,7 +9,7 @@ ROOT     := $(abspath .)
 RUN      ?= build/blocks
 IVERILOG ?= iverilog
 
-.PHONY: all rtl layout block test unit signoff loadstep crossings clean
+.PHONY: all rtl layout rules block test unit signoff loadstep crossings clean
 
 all: rtl
 
@@ -38,6 +38,12 @@ build/extracted/huia_core.spice: $(LAY)/huia_core.gds $(wildcard spice/*.spice)
 
 $(LAY)/huia_core_merged.spice: build/extracted/huia_core.spice layout/merge.py
 	python3 layout/merge.py $< $@
+
+# Own checks of LU.b and the wide-metal spacing rules
+PYTHON_EXE ?= python3
+
+rules: $(LAY)/huia_core.gds
+	$(PYTHON_EXE) layout/rules.py $< --cell huia_core
 
 # ------------------------------------------------------------------------------
 # One block bench by hand:  make block B=benches/blocks/vco.sp RUN=build/w1
@@ -80,7 +86,7 @@ crossings:
 # ------------------------------------------------------------------------------
 # Tests: unit tests, then the whole sign-off
 # ------------------------------------------------------------------------------
-test: rtl unit signoff
+test: rtl unit rules signoff
 
 unit:
 	python3 -c "import pytest" 2>/dev/null || python3 -m pip install --quiet pytest

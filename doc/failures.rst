@@ -150,6 +150,42 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    undershot), so it was taken out again. A step that follows Vk over the
    corners is the next attempt.
 
+2.14 Boost window off the operating point under mismatch
+   The window compared filtered vfb with vref through devices of its own,
+   so under mismatch its centre sat several mV from the amplifier's zero.
+   In six of ten samples one step fired, the timer never re-armed, and the
+   rest was left to the integrator. The window now reads the drop across
+   Rz, which is the amplifier's own output current, with both ends filtered
+   alike.
+
+2.15 Boost step fell at fast_hot
+   The timer threshold was an NMOS gate-source voltage, which falls at
+   ff, 85 C, so the step was 0.14 V where a decade of clock needs 0.23 V.
+   The threshold is now a blend of the bias unit and vgate on rppd, with
+   20 % hysteresis, and the down step is 2.2 to 2.6 e-folds of the VCO's
+   slope at every corner. This closes 2.13 at fast_hot.
+
+2.16 Hold-off raced the window at release
+   The preset leaves no drop across Rz, so the window showed the band for
+   about 0.1 us after the flag, the hold-off ended, and a raise step fired
+   at every corner. The hold-off now waits for a first raise.
+
+2.17 A trim current outside an inner window
+   An extra 0.25 uA into Cz outside an inner window of about 10 mV kept
+   pushing Cz up during the typical recovery, so settling read 7 us, and
+   under mismatch the inner window's offset held a static error. It was
+   taken out again.
+
+2.18 Mismatch residual inside the band (open)
+   Where mismatch puts the operating point inside the band, only the
+   integrator acts (Rz Cz about 22.5 us), and three of ten samples still
+   had 10 to 16 mV to come after 7 us.
+
+2.19 Start-up release at fast_hot (open)
+   The window is bypassed until the first step after the flag has ended,
+   but at fast_hot the drop across Rz crosses the band only about 0.6 us
+   after the output passes 3.0 V, and the start-up reads 3.098 V.
+
 3 VCO and converter
 -------------------
 
@@ -335,18 +371,23 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    A 4 um PMOS on a 1.65 V rail had to charge the gate of the 192 um last
    stage. A 16 um second stage and a 24 um last-stage NMOS fixed it.
 
-4.18 Pump short of current at slow_cold (open)
-   benches/core.sp gives 0.910 mA at 60 MHz at slow_cold against 1.0 mA
-   (2.507 and 3.445 mA at typical and fast_hot). S3 still closes about
-   3 ns after b, because that edge comes from the shifter latch's slow rise,
-   and the B-to-A dead time is 2.32 ns. A fast closing edge for S3 is the
-   next step.
+4.18 Pump short of current at slow_cold
+   The core gave 0.910 mA at 60 MHz at slow_cold, because S3 closed about
+   3 ns after b and the B-to-A dead time was 2.32 ns. B, C and D are now
+   held past their phases through 23 kOhm into 58 fF, A waits for the held
+   B, and the S3 and S5 drivers are larger. benches/core.sp gives 1.114,
+   2.963 and 4.021 mA at slow_cold, typical and fast_hot on the schematic.
 
 4.19 Start-up into 1.0 V stalls at slow_cold (open)
-   From an empty core, vhi reaches only about vin - Vt (0.67 V) through the
-   start-up device, and MC1 needs g3 low, which needs the drivers running
-   from vhi, so the core delivers nothing into 1.0 V at slow_cold. Into
-   2.0 V the vhi selector lifts vhi from vout and the core gives 0.81 mA.
+   From an empty core vhi reached only about vin - Vt, and MC1 needed g3
+   low, which needed the drivers running from vhi. Diodes from x1t to vhi
+   and vmid (XMD, XMMD) and a pull-down of g2 from the core's own supply
+   (XNCS) now let the core deliver from empty. Until the flag rises vctrl
+   sits at vref (about 21 MHz), and the core then gives only about 0.7 mA
+   into a 1 V output, so the output climbs about 28 mV/us and is at 1.28 V
+   after 30 us. A faster clock before the flag or more current into a low
+   output is needed. XMD and XMMD have their wells on vhi and vmid, so
+   their junctions are forward-biased while x1t leads.
 
 4.20 Level-shifter outputs undershoot (open)
    The large pull-down's gate-drain coupling kicks the low output to about
@@ -392,17 +433,16 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    by less than their resolution, while regulation and the load step keep
    10 mV.
 
-5.3 A core that meets slow_cold on its bench stopped the whole loop (open)
-   A further core step, with B, C and D held about 3.5 ns past their
-   phases, A waiting for the held B, and start-up diodes from x1t to vhi
-   and vmid, gives 1.171 mA at slow_cold on the core deck and delivers into
-   1.0 V from an empty core. In the whole loop, however, almost every run
-   stopped with a timestep too small within its first microseconds at every
-   corner, and most stopped again in the rerun. On the core deck two clock
-   points stopped the same way ("trouble with node vin") and ran with a
-   0.5 ns maximum step or with 1e12 Ohm shunts. That core is therefore not
-   part of the design yet, and the core deck now reruns a stopped point
-   once with a 0.5 ns maximum step.
+5.3 A core that meets slow_cold on its bench stopped the whole loop
+   The stops had two causes. The work tree of those runs held no sequencer
+   image (1.6), so the phases never moved. With the image built the runs
+   still stopped, each at the held end of B: the RC node crossed its
+   threshold about 3 ns after the phase edge, where no breakpoint forces a
+   small step, and the switch-off of B, the three level shifters, the
+   drivers of S3, S1, S7 and S8 and the start of A all fell into one 1 to
+   2 ns step. With the hold shortened from 47 to 23 kOhm the load step and
+   regulation run through at every corner. One typical start-up stopped at
+   8.96 us in a run whose rerun was not completed.
 
 5.4 Start-up record of 30 us spent on a core that never started
    The slow_cold start-up ran the full 30 us (1032 s of CPU) with the
@@ -410,15 +450,79 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    figure with it. A start-up that has not lifted the output above 0.5 V by
    12 us now ends there, and the flag's rise is read from the record.
 
+5.5 Slow_cold load step not settled
+   At slow_cold and 1 mA the loop needs about 57 MHz, where the VCO and
+   pump tables that start the settled run predict about 55 MHz, so Cz
+   still moves 0.76 mV/us after the settled run and 12 mV of output error
+   is left to come at 2.984 V. The bench prints that error in place of a
+   figure.
+
 6 Layout
 --------
 
 6.1 MIM area over the kit's recommended limit (open)
-   A first placement of the core's devices from the kit's generators found
-   that C1, C2 and the two reservoirs add up to about 0.535 mm2 of MIM,
-   against 0.175 mm2 a chip in a recommended rule (MIM.gR), and that one
-   MIM device may not exceed 5625 um2 (MIM.g), so each array must be built
-   of repeated units of about 75 um. The wire-load estimates in the drawn
-   cells are ideal capacitors, which LVS refuses, so they must leave those
-   cells when the core is drawn. The placement is not part of the design
-   yet.
+   C1, C2 and the two reservoirs add up to 0.535 mm2 of MIM, against
+   0.175 mm2 a chip in a recommended rule (MIM.gR), which the sign-off's
+   DRC runs. The specification asks for MIM flying capacitors of this size
+   (1 mA at slow_cold and the packet size at fast_hot), so the rule stays
+   the one DRC error of the core, and a product would need the foundry's
+   consent. One MIM device may not exceed 5625 um2 (MIM.g), so every array
+   is built of units of about 75 um. The wire-load estimates were ideal
+   capacitors, which LVS refuses, so they moved out of the drawn cells
+   into a subcircuit beside the core (spice/huia_core_wires.spice).
+
+6.2 Implants broken by a single gate contact
+   Drawing only the top gate contact of a device made the generator's
+   implants break pSD.i and pSD.j. Both contacts are drawn, and the gate
+   leaves by a Metal2 stub from the rightmost top contact.
+
+6.3 No room for a gate via on narrow fingers
+   Fingers under 0.45 um (XNP at 0.3 um) left no room for a via over the
+   gate contact (V1.b, M1.b, M2.b, M1.d). The gate via sits right of the
+   last column, inside a guard ring widened for it.
+
+6.4 Capacitor arrays placed about their centre
+   The generator places a cap_cmim array centred on the cursor rather than
+   at its lower left, so the reservoirs overlapped and LVS found vhi and
+   vmid shorted to the substrate. Each array is moved to its lower-left
+   corner after it is generated.
+
+6.5 Open bottom plates
+   The generator joins MIM units only within a column, and its plate tabs
+   stand 0.3 um past the plates. Straps that started at the outer edge left
+   the bottom plates of C1, C2 and both reservoirs open. Straps now start
+   inside the plate margin, and the gaps between columns and rows are
+   filled.
+
+6.6 Delay capacitor shorted by its strap
+   The 6 um gnd strap over the 7.4 um delay MIM overlapped the top plate's
+   via stack. Straps over a small array are limited to a quarter of its
+   width.
+
+6.7 Taper widths off by a rounding tie
+   Rounding the driver taper widths with floor(x + 0.5) fell on ties, so
+   the netlist gave 0.62 um where the layout had 0.63 um, and Tcl divided
+   integers. The schematic and the script both round up to 10 nm.
+
+6.8 Resistor markers missing from Magic's GDS
+   Magic writes rppd and rhigh without EXTBlock and rhigh without nSD.
+   layout/resistor_marks.py adds them with a 0.2 um margin, because 0.1 um
+   still failed Rppd.d, Rhi.c and Rhi.e.
+
+6.9 Extracted core too slow to simulate
+   Magic's netlist of the core holds every finger, rhigh segment and MIM
+   unit as a device of its own (2571 devices and 5271 capacitors), and
+   each resistor body is a floating node. The core bench did not finish
+   its first clock point in 15 minutes. layout/merge.py joins parallel
+   fingers, MIM units and resistor strings and removes the floating nodes
+   by star-to-mesh reduction, and the sign-off simulates its result. The
+   bench then takes 6 to 7 minutes a corner, and a short run agrees with
+   Magic's netlist within 0.5 % in output current.
+
+6.10 Extracted core short of current (open)
+   On the merged extracted netlist of the previous core the bench gave
+   1.588, 0.366 and 2.113 mA at typical, slow_cold and fast_hot, against
+   2.670 mA at typical on the schematic. From 5 to 20 MHz it delivers
+   about 13 % less, and above 60 MHz it falls off. The wiring adds 3.7 pF
+   on x1b, 3.3 pF on x2t and 2.5 pF on x1t, and 0.4 to 0.5 pF on the
+   gates of S8, S3, S6 and S2, which is the likely cause (not analysed).
