@@ -34,12 +34,11 @@ BENCHES = {
 }
 
 # the vhi selector carries every gate charge drawn from vout
-VHI_SELECTOR = "@n.xdut.xcore.xps.xmb.nsg13_hv_pmos[ids]"
 VECTORS = ["v(vout)", "v(xdut.clk)", "v(xdut.xamp.vcz)", "v(xdut.vctrl)", "pin_w", "i(vctl)", "ihi_a"]
 NAMES = ["vout", "clk", "vcz", "vctrl", "pin", "ictl", "ihi"]
 
 
-def body(name, bench, corner, supply):
+def body(name, bench, corner, supply, selector):
     vctrl = initial.control_voltage(corner, supply, bench["load"])
     print(f"info: {name}: start at vctrl {vctrl:.4f} V ({corner}, {supply} V, {bench['load']} mA)")
     sources = f"""
@@ -47,10 +46,10 @@ def body(name, bench, corner, supply):
 Vrect  vrect 0 {supply}
 Vset   iset  0 {bench['load']}
 Vensrc ensrc 0 pwl(0 0 1n 0 2n {supply})
-.save v(vout) v(vin) i(vrect) i(vctl) v(xdut.clk) v(xdut.xamp.vcz) v(xdut.vctrl) {VHI_SELECTOR}
+.save v(vout) v(vin) i(vrect) i(vctl) v(xdut.clk) v(xdut.xamp.vcz) v(xdut.vctrl) {selector}
 """
     # input power at the vin port, behind the rectifier's 1 Ohm
-    lets = ["pin_w = -v(vin) * i(vrect)", f"ihi_a = abs({VHI_SELECTOR})"]
+    lets = ["pin_w = -v(vin) * i(vrect)", f"ihi_a = abs({selector})"]
     return sources + settle.control(name, bench["first"], bench["extend"], bench["rounds"], bench["span"],
                                     VECTORS, bench["limit"], lets)
 
@@ -88,7 +87,7 @@ def main(argv=None):
     try:
         header, netlist, directory = deck.environment()
         corner, supply = deck.corner()
-        text = deck.compose(name, header, netlist, body(name, bench, corner, supply), settled=True)
+        text = deck.compose(name, header, netlist, body(name, bench, corner, supply, deck.vhi_selector(netlist)), settled=True)
         deck.run(name, text, directory)
         figures(name, bench, directory)
     except (MeasureError, OSError, KeyError, ValueError) as error:

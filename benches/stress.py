@@ -14,7 +14,6 @@ import initial  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-TOP_NODES = ["vin", "vdd", "vout", "vref", "en", "0"]
 PAIRS = (("gs", 1, 2), ("gd", 1, 0), ("gb", 1, 3), ("ds", 0, 2))
 
 # ------------------------------------------------------------------------------
@@ -57,17 +56,6 @@ Vensrc ensrc 0 pwl(0 0 1n 0 2n {vdd})
         stop="8u",
     ),
 }
-
-
-def device_list(netlist, polarity=None):
-    texts = [pathlib.Path(netlist).read_text(), deck.STDCELL.read_text()]
-    for name in ("spice/huia_core.spice", "spice/huia_top.spice"):
-        texts.append((deck.ROOT / name).read_text())
-    cells = measure.read_subcircuits(texts)
-    devices = measure.flatten_devices(cells, "huia_top", TOP_NODES, "xdut.", polarity)
-    if not devices:
-        raise MeasureError("no device found under huia_top")
-    return devices
 
 
 def vector(node):
@@ -157,7 +145,7 @@ def main():
     try:
         header, netlist, directory = deck.environment()
         polarity = {}
-        devices = device_list(netlist, polarity)
+        devices = deck.top_devices(netlist, polarity)
         corner, supply = deck.corner()
         starts = (initial.control_voltage(corner, supply, 0.1), initial.control_voltage(corner, supply, 1.0))
         print(f"info: settled scenarios start at vctrl {starts[0]:.4f} V (0.1 mA) and {starts[1]:.4f} V (1 mA)")

@@ -60,12 +60,4 @@ Xcore    vin vdd vout vhi gnd pa pb pc pd en flag     huia_core
 Xcout    vout gnd                                     huia_output_cap
 Xcin     vin gnd                                      huia_input_cap
 
-* wire loads of the schematic core, on its inner nodes
-Xwires   xcore.bh xcore.ch xcore.dh xcore.bhb xcore.ah xcore.a2 xcore.h8 xcore.a2h
-+ xcore.a xcore.an xcore.b xcore.c xcore.cn xcore.d
-+ xcore.xnov.s3on xcore.xps.x1b xcore.xps.x1t xcore.xps.v1 xcore.xps.x2b
-+ xcore.xps.x2t xcore.g1 xcore.xps.g2 xcore.g3 xcore.g4 xcore.g5
-+ xcore.xps.g6 xcore.g7 xcore.xps.g8 xcore.xps.c6p xcore.e8
-+ xcore.s3s vhi gnd huia_core_wires
-
 .ends huia_top

@@ -67,8 +67,6 @@ def compose(title, header, netlist, body, settled=False):
         f".include {header}",
         f".include {netlist}",
         f".include {STDCELL}",
-        f".include {ROOT}/spice/huia_core.spice",
-        f".include {ROOT}/spice/huia_core_wires.spice",
         f".include {ROOT}/spice/huia_top.spice",
         f'.model huia_seq_cosim d_cosim simulation="ivlng" sim_args=["{SEQUENCER}"] delay={COSIM_DELAY}',
         f".include {ROOT}/benches/lib/fixture.spice",
@@ -77,6 +75,38 @@ def compose(title, header, netlist, body, settled=False):
         lines.append(f".include {ROOT}/benches/lib/settled.spice")
     lines += [OPTIONS, body.strip(), ".end", ""]
     return "\n".join(lines)
+
+
+TOP_NODES = ["vin", "vdd", "vout", "vref", "en", "0"]
+
+
+def top_devices(netlist, polarity=None):
+    """Kit MOS devices under xdut (huia_top), from the cells in the netlist.
+
+    The core comes from the netlist, extracted where it is drawn; a netlist
+    without it fails, so that no device list silently lacks the switches.
+    """
+    import measure
+
+    texts = [pathlib.Path(netlist).read_text(), STDCELL.read_text(), (ROOT / "spice/huia_top.spice").read_text()]
+    cells = measure.read_subcircuits(texts)
+    if "huia_core" not in cells:
+        raise MeasureError(f"{netlist} holds no huia_core")
+    devices = measure.flatten_devices(cells, "huia_top", TOP_NODES, "xdut.", polarity)
+    if not any(device[0].startswith("xdut.xcore.") for device in devices):
+        raise MeasureError("no device found under xdut.xcore")
+    return devices
+
+
+def vhi_selector(netlist):
+    """Current probe of MB, the device that ties vhi to vout once the flag is high."""
+    polarity = {}
+    found = [d for d in top_devices(netlist, polarity)
+             if {d[2], d[4]} == {"vout", "xdut.vhi"} and d[3].endswith("fhb") and d[1] == "hv"
+             and polarity[d[0]] == "p"]
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} devices from vout to vhi gated by fhb, expected one")
+    return f"@n.{found[0][0]}.nsg13_hv_pmos[ids]"
 
 
 # A run that stops is rerun once under a second setting: a 1.9 ns maximum
