@@ -113,8 +113,8 @@ def check(path, *options):
     return Report(process)
 
 
-def run(tmp_path, shapes, name="case.gds"):
-    return check(write(tmp_path / name, BASE + shapes))
+def run(cases, shapes, name="case.gds"):
+    return check(write(cases / name, BASE + shapes))
 
 
 # ------------------------------------------------------------------------------
@@ -159,7 +159,7 @@ def test_rule_values_match_the_kit_deck():
 # ------------------------------------------------------------------------------
 
 
-def test_clean_layout_passes(tmp_path):
+def test_clean_layout_passes(cases):
     shapes = (tie(0.0, 0.0) + n_plus(10.0, 0.0)
               + lines("Metal1", 0.5, 0.22, 5.0, y=50.0)
               + lines("Metal2", 0.5, 0.24, 5.0, y=50.0)
@@ -167,7 +167,7 @@ def test_clean_layout_passes(tmp_path):
               + lines("Metal4", 0.4, 0.24, 5.0, y=50.0)
               + lines("Metal5", 12.0, 0.6, 12.0, y=50.0)
               + lines("TopMetal2", 6.0, 5.0, 60.0, y=100.0))
-    report = run(tmp_path, shapes)
+    report = run(cases, shapes)
     assert report.code == 0, report.text
     assert report.lu_count == 0
     assert report.lu_worst == pytest.approx(10.0, abs=0.02)
@@ -181,86 +181,86 @@ def test_clean_layout_passes(tmp_path):
 # ------------------------------------------------------------------------------
 
 
-def test_n_plus_25_um_from_the_tie_fails(tmp_path):
-    report = run(tmp_path, tie(0.0, 0.0) + n_plus(27.0, 0.0))
+def test_n_plus_25_um_from_the_tie_fails(cases):
+    report = run(cases, tie(0.0, 0.0) + n_plus(27.0, 0.0))
     assert report.code == 1, report.text
     assert report.lu_count == 1
     assert report.lu_worst == pytest.approx(27.0, abs=0.02)
     assert report.lu_area == pytest.approx(4.0, abs=0.01)
 
 
-def test_only_the_part_beyond_20_um_is_flagged(tmp_path):
-    report = run(tmp_path, tie(0.0, 0.0) + n_plus(15.0, 0.0, width=12.0))
+def test_only_the_part_beyond_20_um_is_flagged(cases):
+    report = run(cases, tie(0.0, 0.0) + n_plus(15.0, 0.0, width=12.0))
     assert report.code == 1, report.text
     assert report.lu_count == 1
     assert report.lu_worst == pytest.approx(25.0, abs=0.02)
     assert report.lu_area == pytest.approx(10.0, abs=0.02)
 
 
-def test_n_plus_18_um_from_the_tie_passes(tmp_path):
-    report = run(tmp_path, tie(0.0, 0.0) + n_plus(16.0, 0.0, width=4.0))
+def test_n_plus_18_um_from_the_tie_passes(cases):
+    report = run(cases, tie(0.0, 0.0) + n_plus(16.0, 0.0, width=4.0))
     assert report.code == 0, report.text
     assert report.lu_worst == pytest.approx(18.0, abs=0.02)
 
 
-def test_reach_is_a_circle_around_the_tie(tmp_path):
+def test_reach_is_a_circle_around_the_tie(cases):
     # 14 um off in x and in y is 19.8 um away, 15 um off in both is 21.2 um
-    report = run(tmp_path, tie(0.0, 0.0) + n_plus(15.5, 15.5, width=0.5, height=0.5))
+    report = run(cases, tie(0.0, 0.0) + n_plus(15.5, 15.5, width=0.5, height=0.5))
     assert report.code == 0, report.text
     assert report.lu_worst == pytest.approx(14.0 * 2 ** 0.5, abs=0.02)
 
-    report = run(tmp_path, tie(0.0, 0.0) + n_plus(16.5, 16.5, width=0.5, height=0.5))
+    report = run(cases, tie(0.0, 0.0) + n_plus(16.5, 16.5, width=0.5, height=0.5))
     assert report.code == 1, report.text
     assert report.lu_worst == pytest.approx(15.0 * 2 ** 0.5, abs=0.02)
 
 
 @pytest.mark.parametrize("first_far", [False, True])
-def test_worst_distance_whichever_shape_comes_first(tmp_path, first_far):
+def test_worst_distance_whichever_shape_comes_first(cases, first_far):
     near = n_plus(27.0, 0.0)
     far = n_plus(32.0, 10.0, height=1.0)
     shapes = tie(0.0, 0.0) + (far + near if first_far else near + far)
-    report = run(tmp_path, shapes)
+    report = run(cases, shapes)
     assert report.code == 1, report.text
     assert report.lu_count == 2
     assert report.lu_worst == pytest.approx((32.0 ** 2 + 9.0 ** 2) ** 0.5, abs=0.02)
 
 
-def test_tie_without_contact_is_no_tie(tmp_path):
-    report = run(tmp_path, tie(0.0, 0.0, contact=False) + n_plus(5.0, 0.0))
+def test_tie_without_contact_is_no_tie(cases):
+    report = run(cases, tie(0.0, 0.0, contact=False) + n_plus(5.0, 0.0))
     assert report.code == 1, report.text
     assert report.lu_count == 1
 
 
-def test_tie_without_metal1_is_no_tie(tmp_path):
-    report = run(tmp_path, tie(0.0, 0.0, metal=False) + n_plus(5.0, 0.0) + [("Metal1", (0, 10, 2, 11))])
+def test_tie_without_metal1_is_no_tie(cases):
+    report = run(cases, tie(0.0, 0.0, metal=False) + n_plus(5.0, 0.0) + [("Metal1", (0, 10, 2, 11))])
     assert report.code == 1, report.text
     assert report.lu_count == 1
 
 
-def test_tie_without_psd_is_n_plus(tmp_path):
-    report = run(tmp_path, tie(0.0, 0.0, psd=False) + n_plus(5.0, 0.0))
+def test_tie_without_psd_is_n_plus(cases):
+    report = run(cases, tie(0.0, 0.0, psd=False) + n_plus(5.0, 0.0))
     assert report.code == 1, report.text
     assert report.lu_count == 2
 
 
-def test_tie_inside_nwell_is_no_substrate_tie(tmp_path):
-    report = run(tmp_path, tie(0.0, 0.0) + [("NWell", (-1, -1, 3, 3))] + n_plus(5.0, 0.0))
+def test_tie_inside_nwell_is_no_substrate_tie(cases):
+    report = run(cases, tie(0.0, 0.0) + [("NWell", (-1, -1, 3, 3))] + n_plus(5.0, 0.0))
     assert report.code == 1, report.text
     assert report.lu_count == 1
 
 
-def test_n_plus_inside_nwell_is_not_checked(tmp_path):
-    report = run(tmp_path, tie(0.0, 0.0) + n_plus(40.0, 0.0) + [("NWell", (39, -1, 43, 3))])
+def test_n_plus_inside_nwell_is_not_checked(cases):
+    report = run(cases, tie(0.0, 0.0) + n_plus(40.0, 0.0) + [("NWell", (39, -1, 43, 3))])
     assert report.code == 0, report.text
 
 
-def test_n_plus_under_pwell_block_is_not_checked(tmp_path):
-    report = run(tmp_path, tie(0.0, 0.0) + n_plus(40.0, 0.0) + [("PWell.block", (39, -1, 43, 3))])
+def test_n_plus_under_pwell_block_is_not_checked(cases):
+    report = run(cases, tie(0.0, 0.0) + n_plus(40.0, 0.0) + [("PWell.block", (39, -1, 43, 3))])
     assert report.code == 0, report.text
 
 
-def test_activ_under_nsd_block_is_not_n_plus(tmp_path):
-    report = run(tmp_path, tie(0.0, 0.0) + n_plus(40.0, 0.0) + [("nSD.block", (39, -1, 43, 3))])
+def test_activ_under_nsd_block_is_not_n_plus(cases):
+    report = run(cases, tie(0.0, 0.0) + n_plus(40.0, 0.0) + [("nSD.block", (39, -1, 43, 3))])
     assert report.code == 0, report.text
 
 
@@ -269,8 +269,8 @@ def test_activ_under_nsd_block_is_not_n_plus(tmp_path):
 # ------------------------------------------------------------------------------
 
 
-def test_wide_metal1_lines_0_2_um_apart_fail(tmp_path):
-    report = run(tmp_path, lines("Metal1", 0.5, 0.2, 2.0))
+def test_wide_metal1_lines_0_2_um_apart_fail(cases):
+    report = run(cases, lines("Metal1", 0.5, 0.2, 2.0))
     assert report.code == 1, report.text
     assert report.wide_count == 1
     found = report.found[0]
@@ -281,33 +281,33 @@ def test_wide_metal1_lines_0_2_um_apart_fail(tmp_path):
     assert report.layer_worst == {"Metal1": pytest.approx(0.2, abs=1e-3)}
 
 
-def test_wide_metal3_lines_0_5_um_apart_fail(tmp_path):
-    report = run(tmp_path, lines("Metal3", 12.0, 0.5, 12.0))
+def test_wide_metal3_lines_0_5_um_apart_fail(cases):
+    report = run(cases, lines("Metal3", 12.0, 0.5, 12.0))
     assert report.code == 1, report.text
     assert [(item["rule"], item["layer"]) for item in report.found] == [("M3.f", "Metal3")]
     assert report.found[0]["space"] == pytest.approx(0.5, abs=1e-3)
     assert report.layer_worst == {"Metal3": pytest.approx(0.5, abs=1e-3)}
 
 
-def test_wide_topmetal2_lines_4_um_apart_fail(tmp_path):
-    report = run(tmp_path, lines("TopMetal2", 6.0, 4.0, 60.0))
+def test_wide_topmetal2_lines_4_um_apart_fail(cases):
+    report = run(cases, lines("TopMetal2", 6.0, 4.0, 60.0))
     assert report.code == 1, report.text
     assert [(item["rule"], item["layer"]) for item in report.found] == [("TM2.bR", "TopMetal2")]
     assert report.found[0]["space"] == pytest.approx(4.0, abs=1e-3)
     assert report.found[0]["run"] == pytest.approx(60.0, abs=1e-3)
 
 
-def test_notch_of_a_wide_line_fails(tmp_path):
+def test_notch_of_a_wide_line_fails(cases):
     shapes = [("Metal1", (0, 0, 3, 0.5)), ("Metal1", (0, 0.7, 3, 1.2)), ("Metal1", (2.5, 0, 3, 1.2))]
-    report = run(tmp_path, shapes)
+    report = run(cases, shapes)
     assert report.code == 1, report.text
     assert report.wide_count == 1
     assert report.found[0]["run"] == pytest.approx(2.5, abs=1e-3)
 
 
-def test_narrow_line_beside_a_wide_line_needs_the_wide_space(tmp_path):
+def test_narrow_line_beside_a_wide_line_needs_the_wide_space(cases):
     # The deck asks for 0.22 um when at least one of the two lines is wider than 0.3 um
-    report = run(tmp_path, lines("Metal1", 0.5, 0.18, 5.0, other_width=0.2))
+    report = run(cases, lines("Metal1", 0.5, 0.18, 5.0, other_width=0.2))
     assert report.code == 1, report.text
     assert report.found[0]["space"] == pytest.approx(0.18, abs=1e-3)
 
@@ -337,8 +337,8 @@ def test_narrow_line_beside_a_wide_line_needs_the_wide_space(tmp_path):
     ("TopMetal2", 6.00,  5.00, 60.0, False),
     ("TopMetal1", 6.00,  4.00, 60.0, False),
 ])
-def test_threshold(tmp_path, layer, width, space, length, fails):
-    report = run(tmp_path, lines(layer, width, space, length))
+def test_threshold(cases, layer, width, space, length, fails):
+    report = run(cases, lines(layer, width, space, length))
     assert report.code == (1 if fails else 0), report.text
     assert report.wide_count == (1 if fails else 0)
     if fails:
@@ -346,24 +346,24 @@ def test_threshold(tmp_path, layer, width, space, length, fails):
         assert report.found[0]["space"] == pytest.approx(space, abs=1e-3)
 
 
-def test_offset_lines_count_only_their_common_run(tmp_path):
-    report = run(tmp_path, lines("Metal1", 0.5, 0.2, 2.0, offset=1.1))
+def test_offset_lines_count_only_their_common_run(cases):
+    report = run(cases, lines("Metal1", 0.5, 0.2, 2.0, offset=1.1))
     assert report.code == 0, report.text
-    report = run(tmp_path, lines("Metal1", 0.5, 0.2, 2.0, offset=0.9))
+    report = run(cases, lines("Metal1", 0.5, 0.2, 2.0, offset=0.9))
     assert report.code == 1, report.text
     assert report.found[0]["run"] == pytest.approx(1.1, abs=1e-3)
 
 
-def test_inductor_topmetal2_is_not_a_wide_line(tmp_path):
-    report = run(tmp_path, lines("TopMetal2", 6.0, 4.0, 60.0) + [("IND", (-1, -1, 61, 17))])
+def test_inductor_topmetal2_is_not_a_wide_line(cases):
+    report = run(cases, lines("TopMetal2", 6.0, 4.0, 60.0) + [("IND", (-1, -1, 61, 17))])
     assert report.code == 0, report.text
 
 
 @pytest.mark.parametrize("tight_first", [False, True])
-def test_worst_space_whichever_pair_comes_first(tmp_path, tight_first):
+def test_worst_space_whichever_pair_comes_first(cases, tight_first):
     loose = lines("Metal1", 0.5, 0.2, 2.0, y=0.0)
     tight = lines("Metal1", 0.5, 0.15, 2.0, y=10.0)
-    report = run(tmp_path, tight + loose if tight_first else loose + tight)
+    report = run(cases, tight + loose if tight_first else loose + tight)
     assert report.code == 1, report.text
     assert report.wide_count == 2
     assert report.layer_worst == {"Metal1": pytest.approx(0.15, abs=1e-3)}
@@ -375,41 +375,41 @@ def test_worst_space_whichever_pair_comes_first(tmp_path, tight_first):
 # ------------------------------------------------------------------------------
 
 
-def test_missing_file_fails(tmp_path):
-    report = check(tmp_path / "absent.gds")
+def test_missing_file_fails(cases):
+    report = check(cases / "absent.gds")
     assert report.code == 2
     assert "no such file" in report.text
 
 
-def test_garbled_file_fails(tmp_path):
-    path = tmp_path / "garbled.gds"
+def test_garbled_file_fails(cases):
+    path = cases / "garbled.gds"
     path.write_bytes(bytes(range(256)) * 8)
     report = check(path)
     assert report.code == 2
     assert "cannot read" in report.text
 
 
-def test_empty_file_fails(tmp_path):
-    path = tmp_path / "empty.gds"
+def test_empty_file_fails(cases):
+    path = cases / "empty.gds"
     path.write_bytes(b"")
     assert check(path).code == 2
 
 
-def test_missing_cell_fails(tmp_path):
-    path = write(tmp_path / "other.gds", BASE, cell="other")
+def test_missing_cell_fails(cases):
+    path = write(cases / "other.gds", BASE, cell="other")
     report = check(path)
     assert report.code == 2
     assert "no cell huia_core" in report.text
     assert check(path, "--cell", "other").code == 0
 
 
-def test_layout_without_activ_fails(tmp_path):
-    report = check(write(tmp_path / "metal.gds", lines("Metal1", 0.5, 0.3, 2.0)))
+def test_layout_without_activ_fails(cases):
+    report = check(write(cases / "metal.gds", lines("Metal1", 0.5, 0.3, 2.0)))
     assert report.code == 2
     assert "Activ" in report.text
 
 
-def test_layout_without_metal_fails(tmp_path):
-    report = check(write(tmp_path / "front.gds", n_plus(0.0, 0.0)))
+def test_layout_without_metal_fails(cases):
+    report = check(write(cases / "front.gds", n_plus(0.0, 0.0)))
     assert report.code == 2
     assert "Metal1" in report.text
