@@ -13,7 +13,10 @@ huia-doubler core capability into 3.0 V over the clock range
 
 Vsin  sin  0 {vdd}
 Rin   sin  vin 1
-Xcin  vin  0 huia_input_cap
+* the rectifier's reservoir: the devices of huia_input_cap, written out so
+* that the core is the only cell of this deck
+XCA   0 vin 0 0 sg13_lv_nmos w=50u l=10u ng=5 m=80
+XCB   0 vin 0 0 sg13_lv_nmos w=50u l=10u ng=5 m=80
 Vsdd  vdd  0 {vdd}
 Vout  vout 0 3.0
 

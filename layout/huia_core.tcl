@@ -29,8 +29,8 @@ load $top
 set grid        0.005
 set device_gap  2.5   ;# ring to ring, keeps separate wells apart
 set channel_gap 0.8   ;# from a row's outer metal to its first track
-set track_gap   0.5   ;# between tracks of one channel
-set spine_gap   0.6   ;# between Metal4 spines
+set track_gap   1.0   ;# between tracks of one channel
+set spine_gap   1.2   ;# between Metal4 spines
 set res_seg     80.0
 
 # Strap widths of the high-current nets, tracks and spines alike
@@ -589,10 +589,10 @@ proc taper {w divisor} {
 
 proc driver_lv {p in out vdd gnd wn wp} {
     return [list \
-        [list mos ${p}nd1 lv_nmos 0.3 1.0 1 $p/d1 $in   $gnd $gnd] \
-        [list mos ${p}pd1 lv_pmos 0.6 1.0 1 $p/d1 $in   $vdd $vdd] \
-        [list mos ${p}nd2 lv_nmos 0.3 1.0 1 $p/d2 $p/d1 $gnd $gnd] \
-        [list mos ${p}pd2 lv_pmos 0.6 1.0 1 $p/d2 $p/d1 $vdd $vdd] \
+        [list mos ${p}nd1 lv_nmos 1.8 1.0 1 $p/d1 $in   $gnd $gnd] \
+        [list mos ${p}pd1 lv_pmos 3.6 1.0 1 $p/d1 $in   $vdd $vdd] \
+        [list mos ${p}nd2 lv_nmos 1.8 1.0 1 $p/d2 $p/d1 $gnd $gnd] \
+        [list mos ${p}pd2 lv_pmos 3.6 1.0 1 $p/d2 $p/d1 $vdd $vdd] \
         [list mos ${p}n1 lv_nmos [taper $wn 16] 0.13 1 $p/n1 $p/d2 $gnd $gnd] \
         [list mos ${p}p1 lv_pmos [taper $wp 16] 0.13 1 $p/n1 $p/d2 $vdd $vdd] \
         [list mos ${p}n2 lv_nmos [taper $wn 4]  0.13 1 $p/n2 $p/n1 $gnd $gnd] \
@@ -640,42 +640,42 @@ proc inverter {p in out vdd gnd wn wp} {
 
 proc delay_rc {p in out vdd gnd {rl 30}} {
     return [concat \
-        [inverter ${p}1 $in $p/r1 $vdd $gnd 0.5 1] \
+        [inverter ${p}1 $in $p/r1 $vdd $gnd 1.5 3] \
         [list [list res ${p}r rppd $rl 0.5 $p/r1 $p/r2 $gnd]] \
         [list [list mim ${p}c 6.22 1 1 $p/r2 $gnd]] \
-        [inverter ${p}2 $p/r2 $out $vdd $gnd 0.5 1]]
+        [inverter ${p}2 $p/r2 $out $vdd $gnd 1.5 3]]
 }
 
 proc nonoverlap {p pa pb pc pd en s3s a an b bn c cn d vdd gnd} {
     set inputs [concat \
-        [inverter ${p}i1 $pa $p/pan $vdd $gnd 0.5 1] \
-        [inverter ${p}i3 $en $p/enn $vdd $gnd 0.5 1] \
+        [inverter ${p}i1 $pa $p/pan $vdd $gnd 1.5 3] \
+        [inverter ${p}i3 $en $p/enn $vdd $gnd 1.5 3] \
         [list \
             [list res ${p}rk rhigh 368 0.5 $s3s $gnd $gnd] \
             [list mos ${p}ns hv_nmos 2   0.6  1 $p/s3nb $s3s   $gnd $gnd] \
-            [list mos ${p}np lv_nmos 0.3 0.13 1 $p/s3nb $p/pan $gnd $gnd] \
-            [list mos ${p}ps lv_pmos 0.5 0.13 1 $p/s3nb $p/pan $vdd $vdd]] \
-        [inverter ${p}t $p/s3nb $p/s3on $vdd $gnd 0.5 1]]
+            [list mos ${p}np lv_nmos 0.9 0.13 1 $p/s3nb $p/pan $gnd $gnd] \
+            [list mos ${p}ps lv_pmos 1.5 0.13 1 $p/s3nb $p/pan $vdd $vdd]] \
+        [inverter ${p}t $p/s3nb $p/s3on $vdd $gnd 1.5 3]]
 
     set gates [list \
-        [list mos ${p}na1 lv_nmos 0.5 0.13 1 $p/ar  $p/pan  $gnd  $gnd] \
-        [list mos ${p}na2 lv_nmos 0.5 0.13 1 $p/ar  $p/bfd  $gnd  $gnd] \
-        [list mos ${p}na3 lv_nmos 0.5 0.13 1 $p/ar  $p/s3on $gnd  $gnd] \
-        [list mos ${p}na4 lv_nmos 0.5 0.13 1 $p/ar  $p/enn  $gnd  $gnd] \
-        [list mos ${p}pa1 lv_pmos 3   0.13 1 $p/pa1 $p/enn  $vdd  $vdd] \
-        [list mos ${p}pa2 lv_pmos 3   0.13 1 $p/pa2 $p/pan  $p/pa1 $vdd] \
-        [list mos ${p}pa3 lv_pmos 3   0.13 1 $p/pa3 $p/bfd  $p/pa2 $vdd] \
-        [list mos ${p}pa4 lv_pmos 3   0.13 1 $p/ar  $p/s3on $p/pa3 $vdd] \
-        [list mos ${p}nx1 lv_nmos 0.5 0.13 1 $p/pbn $pb     $gnd  $gnd] \
-        [list mos ${p}nx2 lv_nmos 0.5 0.13 1 $p/pbn $p/pbd  $gnd  $gnd] \
-        [list mos ${p}px1 lv_pmos 2   0.13 1 $p/px1 $pb     $vdd  $vdd] \
-        [list mos ${p}px2 lv_pmos 2   0.13 1 $p/pbn $p/pbd  $p/px1 $vdd] \
-        [list mos ${p}nb1 lv_nmos 0.5 0.13 1 $p/br  $p/pbn  $gnd  $gnd] \
-        [list mos ${p}nb2 lv_nmos 0.5 0.13 1 $p/br  $p/afd  $gnd  $gnd] \
-        [list mos ${p}nb3 lv_nmos 0.5 0.13 1 $p/br  $p/enn  $gnd  $gnd] \
-        [list mos ${p}pb1 lv_pmos 1.5 0.13 1 $p/pb1 $p/pbn  $vdd  $vdd] \
-        [list mos ${p}pb2 lv_pmos 1.5 0.13 1 $p/pb2 $p/afd  $p/pb1 $vdd] \
-        [list mos ${p}pb3 lv_pmos 1.5 0.13 1 $p/br  $p/enn  $p/pb2 $vdd]]
+        [list mos ${p}na1 lv_nmos 1.5 0.13 1 $p/ar  $p/pan  $gnd  $gnd] \
+        [list mos ${p}na2 lv_nmos 1.5 0.13 1 $p/ar  $p/bfd  $gnd  $gnd] \
+        [list mos ${p}na3 lv_nmos 1.5 0.13 1 $p/ar  $p/s3on $gnd  $gnd] \
+        [list mos ${p}na4 lv_nmos 1.5 0.13 1 $p/ar  $p/enn  $gnd  $gnd] \
+        [list mos ${p}pa1 lv_pmos 9   0.13 1 $p/pa1 $p/enn  $vdd  $vdd] \
+        [list mos ${p}pa2 lv_pmos 9   0.13 1 $p/pa2 $p/pan  $p/pa1 $vdd] \
+        [list mos ${p}pa3 lv_pmos 9   0.13 1 $p/pa3 $p/bfd  $p/pa2 $vdd] \
+        [list mos ${p}pa4 lv_pmos 9   0.13 1 $p/ar  $p/s3on $p/pa3 $vdd] \
+        [list mos ${p}nx1 lv_nmos 1.5 0.13 1 $p/pbn $pb     $gnd  $gnd] \
+        [list mos ${p}nx2 lv_nmos 1.5 0.13 1 $p/pbn $p/pbd  $gnd  $gnd] \
+        [list mos ${p}px1 lv_pmos 6   0.13 1 $p/px1 $pb     $vdd  $vdd] \
+        [list mos ${p}px2 lv_pmos 6   0.13 1 $p/pbn $p/pbd  $p/px1 $vdd] \
+        [list mos ${p}nb1 lv_nmos 1.5 0.13 1 $p/br  $p/pbn  $gnd  $gnd] \
+        [list mos ${p}nb2 lv_nmos 1.5 0.13 1 $p/br  $p/afd  $gnd  $gnd] \
+        [list mos ${p}nb3 lv_nmos 1.5 0.13 1 $p/br  $p/enn  $gnd  $gnd] \
+        [list mos ${p}pb1 lv_pmos 4.5 0.13 1 $p/pb1 $p/pbn  $vdd  $vdd] \
+        [list mos ${p}pb2 lv_pmos 4.5 0.13 1 $p/pb2 $p/afd  $p/pb1 $vdd] \
+        [list mos ${p}pb3 lv_pmos 4.5 0.13 1 $p/br  $p/enn  $p/pb2 $vdd]]
 
     set holds [concat \
         [delay_rc ${p}dpb $pb $p/pbd $vdd $gnd 45] \
@@ -687,25 +687,25 @@ proc nonoverlap {p pa pb pc pd en s3s a an b bn c cn d vdd gnd} {
         [delay_rc ${p}db $p/br $p/bfd $vdd $gnd]]
 
     set outputs [list \
-        [list mos ${p}nc1 lv_nmos 1 0.13 1 $cn    $pc    $p/nc1 $gnd] \
-        [list mos ${p}nc3 lv_nmos 1 0.13 1 $cn    $p/pcd $p/nc1 $gnd] \
-        [list mos ${p}nc2 lv_nmos 1 0.13 1 $p/nc1 $p/br  $gnd   $gnd] \
-        [list mos ${p}pc1 lv_pmos 2 0.13 1 $p/pc1 $pc    $vdd   $vdd] \
-        [list mos ${p}pc3 lv_pmos 2 0.13 1 $cn    $p/pcd $p/pc1 $vdd] \
-        [list mos ${p}pc2 lv_pmos 1 0.13 1 $cn    $p/br  $vdd   $vdd] \
-        [list mos ${p}nd1 lv_nmos 1 0.13 1 $p/dn  $pd    $p/nd1 $gnd] \
-        [list mos ${p}nd3 lv_nmos 1 0.13 1 $p/dn  $p/pdd $p/nd1 $gnd] \
-        [list mos ${p}nd2 lv_nmos 1 0.13 1 $p/nd1 $p/br  $gnd   $gnd] \
-        [list mos ${p}pd1 lv_pmos 2 0.13 1 $p/pd1 $pd    $vdd   $vdd] \
-        [list mos ${p}pd3 lv_pmos 2 0.13 1 $p/dn  $p/pdd $p/pd1 $vdd] \
-        [list mos ${p}pd2 lv_pmos 1 0.13 1 $p/dn  $p/br  $vdd   $vdd]]
+        [list mos ${p}nc1 lv_nmos 3 0.13 1 $cn    $pc    $p/nc1 $gnd] \
+        [list mos ${p}nc3 lv_nmos 3 0.13 1 $cn    $p/pcd $p/nc1 $gnd] \
+        [list mos ${p}nc2 lv_nmos 3 0.13 1 $p/nc1 $p/br  $gnd   $gnd] \
+        [list mos ${p}pc1 lv_pmos 6 0.13 1 $p/pc1 $pc    $vdd   $vdd] \
+        [list mos ${p}pc3 lv_pmos 6 0.13 1 $cn    $p/pcd $p/pc1 $vdd] \
+        [list mos ${p}pc2 lv_pmos 3 0.13 1 $cn    $p/br  $vdd   $vdd] \
+        [list mos ${p}nd1 lv_nmos 3 0.13 1 $p/dn  $pd    $p/nd1 $gnd] \
+        [list mos ${p}nd3 lv_nmos 3 0.13 1 $p/dn  $p/pdd $p/nd1 $gnd] \
+        [list mos ${p}nd2 lv_nmos 3 0.13 1 $p/nd1 $p/br  $gnd   $gnd] \
+        [list mos ${p}pd1 lv_pmos 6 0.13 1 $p/pd1 $pd    $vdd   $vdd] \
+        [list mos ${p}pd3 lv_pmos 6 0.13 1 $p/dn  $p/pdd $p/pd1 $vdd] \
+        [list mos ${p}pd2 lv_pmos 3 0.13 1 $p/dn  $p/br  $vdd   $vdd]]
     set buffers [concat \
-        [inverter ${p}o1 $p/ar $an $vdd $gnd 2 2] \
-        [inverter ${p}o2 $an   $a  $vdd $gnd 1 4] \
-        [inverter ${p}o3 $p/br $bn $vdd $gnd 2 4] \
-        [inverter ${p}o4 $bn   $b  $vdd $gnd 1 2] \
-        [inverter ${p}o5 $cn   $c  $vdd $gnd 1 2] \
-        [inverter ${p}o6 $p/dn $d  $vdd $gnd 1 2]]
+        [inverter ${p}o1 $p/ar $an $vdd $gnd 6 6] \
+        [inverter ${p}o2 $an   $a  $vdd $gnd 3 12] \
+        [inverter ${p}o3 $p/br $bn $vdd $gnd 6 12] \
+        [inverter ${p}o4 $bn   $b  $vdd $gnd 3 6] \
+        [inverter ${p}o5 $cn   $c  $vdd $gnd 3 6] \
+        [inverter ${p}o6 $p/dn $d  $vdd $gnd 3 6]]
     return [list $inputs $holds $gates $delays $outputs $buffers]
 }
 

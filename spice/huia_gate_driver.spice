@@ -7,16 +7,19 @@
 * ------------------------------------------------------------------------------
 * Two long-channel stages pad the delay to that of the level shifter and
 * high-side driver at vhi = 2.5 to 3.3 V, then three inverters tapered by four.
+* The pad stages are 1.8/3.6 um, six times the first cut: in the drawn core
+* each of their nodes carries 30 to 45 fF of wiring, and at ss, 0 C the
+* extracted low side lagged the high side by 2 ns (Design failures 6.11).
 * wn and wp size the last stage. The first two taper widths are rounded up to
 * 10 nm, because the kit's generators draw no finger off that grid.
 
 .subckt huia_gate_driver_lv in out vdd gnd wn=2u wp=6u
 
 * delay pad
-XND1 d1  in  gnd gnd sg13_lv_nmos w=0.3u l=1u
-XPD1 d1  in  vdd vdd sg13_lv_pmos w=0.6u l=1u
-XND2 d2  d1  gnd gnd sg13_lv_nmos w=0.3u l=1u
-XPD2 d2  d1  vdd vdd sg13_lv_pmos w=0.6u l=1u
+XND1 d1  in  gnd gnd sg13_lv_nmos w=1.8u l=1u
+XPD1 d1  in  vdd vdd sg13_lv_pmos w=3.6u l=1u
+XND2 d2  d1  gnd gnd sg13_lv_nmos w=1.8u l=1u
+XPD2 d2  d1  vdd vdd sg13_lv_pmos w=3.6u l=1u
 
 * taper
 XN1 n1  d2  gnd gnd sg13_lv_nmos w={max(ceil(wn/160n-0.001)*10n,0.15u)} l=0.13u
