@@ -526,3 +526,37 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    about 13 % less, and above 60 MHz it falls off. The wiring adds 3.7 pF
    on x1b, 3.3 pF on x2t and 2.5 pF on x1t, and 0.4 to 0.5 pF on the
    gates of S8, S3, S6 and S2, which is the likely cause (not analysed).
+
+6.11 Wire coupling slowed the non-overlap generator (open)
+   The first drawn core of this layout gave 0.045, 0.321 and -0.507 mA at
+   5, 40 and 60 MHz at slow_cold in the core deck on the merged extracted
+   netlist (huia_core configuration), against 0.795 mA at 40 MHz on the
+   schematic. Waveforms of the core deck at slow_cold and 40 MHz, schematic
+   against extracted, showed every edge of the non-overlap generator late:
+   A rose 14.3 ns after pa (5.7 ns on the schematic), B 9.8 ns after pb
+   (2.8 ns), and g4 7.5 ns after A (1.5 ns). Each inner net of the
+   generator and of the low-side pad stages carried 25 to 100 fF of wiring,
+   most of it coupling between neighbouring Metal3 tracks (0.5 um apart)
+   and Metal4 spines (0.6 um apart), against a few fF of gates. The
+   attempts below were each run by hand in the core deck at slow_cold on
+   the merged netlist (peak of 40, 60 and 80 MHz):
+
+   1. Tracks 1.0 um and spines 1.2 um apart: 0.715 mA at 40 MHz,
+      0.764 mA at 60 MHz. Kept. Tracks 2.0 um and spines 2.4 um apart
+      gave no more (0.761 mA at 60 MHz) and were not kept.
+   2. Every thin-oxide device of the generator three times wider: 0.706,
+      0.844 and 0.764 mA at 40, 60 and 80 MHz. Kept.
+   3. The dead-time and hold resistors shortened by a third, to make up
+      for the wiring on their capacitor node, with the low-side pad stages
+      six times wider: 0.690, 0.819 and 0.735 mA, worse. The resistors were
+      put back.
+   4. Pad stages six times wider with the first-cut resistors: 0.742,
+      0.889 and 0.804 mA. Kept. Twelve times wider gave 0.892 mA at
+      60 MHz, no gain, and was not kept.
+
+   The core still misses 1.0 mA at slow_cold on the extracted netlist. The
+   schematic reaches only about 1.04 to 1.11 mA there (4.18), so the
+   wiring's own load on the flying nodes (2.5 to 3.7 pF, mostly the MIM
+   bottom plates) and on the switch gates leaves no margin. A shorter
+   floorplan, with the generator and drivers beside the switches that they
+   drive, is the next step.

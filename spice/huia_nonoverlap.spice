@@ -1,6 +1,10 @@
 * ==============================================================================
 * huia_nonoverlap.spice  non-overlapping phases with dead time
 * ==============================================================================
+* Every thin-oxide device is three times its first-cut width: in the drawn
+* core each inner net carries 25 to 60 fF of wiring against a few fF of
+* gates, which made the extracted A phase start 7 ns after pa at ss, 0 C
+* (Design failures 6.11).
 
 * ------------------------------------------------------------------------------
 * RC delay
