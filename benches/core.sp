@@ -51,10 +51,14 @@ Xcore vin vdd vout vhi 0 pa pb pc pd en flag huia_core
 
 .options method=gear reltol=1e-3
 
+* The sweep starts at 20 MHz: below it every packet completes and the current
+* goes as clk (0.098 and 0.198 mA at 5 and 10 MHz at slow_cold on the
+* extracted core), so the peak lies above, and those two points took two
+* thirds of the deck's CPU time.
 .control
 let peak = -1e3
 let failed = 0
-foreach f 5 10 20 40 60 65 70 80 100 125
+foreach f 20 40 60 65 70 80 100 125
   let tcv = 1e-6/$f
   let tstart = 20*tcv
   let tstop = 32*tcv

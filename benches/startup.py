@@ -14,8 +14,13 @@ from measure import MeasureError  # noqa: E402
 
 # The record ends 2 us after the output first enters the band, and the figure
 # is the mean of its last microsecond. A start-up that never reaches the band
-# ends at 30 us, and one that has not lifted the output above 0.5 V by 12 us
-# ends there; the figure is then the mean of the last microsecond.
+# ends at 30 us. One that has not lifted the output above 0.5 V by 12 us ends
+# there, and so does one whose climb over 10 to 12 us, kept up to 30 us,
+# would not bring the output to vin + 0.8 V, below the flag's vin + 1 V: until
+# the flag rises the clock is held, so the climb only slows as the output
+# rises (at slow_cold on the extracted core the projection was 1.22 V and the
+# output 0.97 V at 30 us). The figure is then the mean of the last
+# microsecond.
 BODY = """
 .param vlogic={supply}
 
@@ -38,12 +43,18 @@ tran 2n 30u
 let last = length(time) - 1
 let vnow = v(vout)[last]
 if vnow < 2.91
+  meas tran vten find v(vout) at=10u
+  let vproj = vnow + 9*(vnow - vten)
   if vnow < 0.5
     echo "startup: output below 0.5 V at 12 us, no start-up"
   else
-    delete all
-    stop when v(vout) > 2.91
-    resume
+    if vproj < {supply} + 0.8
+      echo "startup: output at $&vnow V at 12 us, climbing to at most $&vproj V by 30 us, below the flag, no start-up"
+    else
+      delete all
+      stop when v(vout) > 2.91
+      resume
+    end
   end
 end
 let last = length(time) - 1

@@ -88,7 +88,10 @@ def main(argv=None):
         decks = load_decks(corner, supply) if arguments.kind == "load" else line_decks(corner, supply)
         texts = {name: deck.compose(f"{arguments.kind} step, {name}", header, netlist, body, settled=True)
                  for name, body in decks.items()}
-        deck.run_all(texts, directory)
+        # The step is judged against the settled run's final value, so it is
+        # started only once the settled run has given one.
+        deck.run("settled", texts["settled"], directory)
+        deck.run("step", texts["step"], directory)
     except (MeasureError, KeyError, ValueError) as error:
         print(f"error: {error}")
         return 1

@@ -168,19 +168,20 @@ with its repair and the run that covers it. "Block bench" means a deck under
      - Fast local-domain drivers; S3 and S5 driven from a middle rail;
        S5 gated by an S3 replica; a hard pull on S8's gate as S5 closes.
      - core_capability row of huia_core (``benches/core.sp``)
-     - Landed in the schematic. The core deck gives 0.910, 2.507 and
-       3.445 mA at best (slow_cold, typical, fast_hot), so slow_cold still
-       misses 1.0 mA (Design failures 4.18). x2t peaks at 3.39 and 3.40 V
-       (slow_cold, fast_hot) on the core bench. Open.
+     - Landed and drawn. On the extracted core the deck gives 2.478,
+       0.889 and 3.399 mA at best (typical, slow_cold, fast_hot), so
+       slow_cold still misses 1.0 mA (Design failures 4.18, 6.10, 6.11).
+       Open at slow_cold.
    * - RV3
      - Bottom-plate estimate of 7 % against the kit's 0.5 to 0.7 %.
      - Serious
      - Estimate from the floorplan, Metal2 to Metal4 kept out from under
        the flying capacitors.
      - efficiency; extraction
-     - Landed with 0.7 % plus edge. Efficiency at 1 mA and 1.1 V is 54.9
-       to 55.8 % at the three corners. Extraction is not run (no layout
-       landed). Open until extraction.
+     - Landed with 0.7 % plus edge, and replaced by extraction: the drawn
+       core keeps Metal2 to Metal4 out from under the MIM arrays, and
+       efficiency at 1 mA and 1.1 V on the extracted core is 54.01 %,
+       53.64 % and 53.55 % (typical, slow_cold, fast_hot). Met.
    * - RV4
      - Wells of S3, S6 and S8 forward-biased by up to 1.5 V while they
        conduct.
@@ -216,10 +217,11 @@ with its repair and the run that covers it. "Block bench" means a deck under
        (30 mV for efficiency, controller current and line step). Start-up
        ends 2 us after the output enters the band.
      - regulation, mismatch, efficiency, load and line step, start-up
-     - Built. Six of ten mismatch samples are still moving after 7 us
-       (11 to 65 mV to come), because the boost re-arms only inside the
-       band and the linear path needs about 20 us (Design failures 2.13). Open
-       for the mismatch row.
+     - Built. Three of ten mismatch samples are still moving at the end
+       of their run (10.2 to 15.8 mV to come), because the boost re-arms
+       only inside the band and the linear path needs about 20 us (Design
+       failures 2.13); the other seven read 2.9525 to 3.0202 V. Open for
+       the mismatch row.
    * - RV7
      - The efficiency window counted energy entering or leaving the output
        capacitor.
@@ -250,16 +252,19 @@ with its repair and the run that covers it. "Block bench" means a deck under
      - Landed. The remaining stops were a d_cosim event coincidence and an
        operating point that Newton carried to NaN (Design failures 1.4). Against
        the tight reference the load step differs by at most 0.16 mV at
-       typical and fast_hot; slow_cold was not compared. In the CI run the
-       typical regulation run needs its rerun. Open for slow_cold.
+       typical and fast_hot on the schematic. On the extracted core the
+       slow_cold load step stops in both its runs, where the core is short
+       of 1 mA and no settled state exists (Design failures 5.6). Open for
+       slow_cold.
 
 4 Runs
 ------
 
 The status column comes from ``signoff run signoff/mpvd.toml`` (configuration
-mpvd) and ``signoff run signoff/huia_core.toml`` (configuration huia_core) in
-``.ci/run`` on a clean clone, on the schematic, and from the block benches
-under ``benches/blocks`` run by hand at the three corners where a row says
-so. No layout is drawn yet, so no row holds on an extracted netlist. The
-model and the sequencer's own benches are not built, so the phase-margin and
-sequencer rows are not measured.
+mpvd) and ``signoff run signoff/huia_core.toml`` (configuration huia_core),
+run in full in the work tree of the design before it landed, with huia_core
+drawn and extracted: the output rows run on the merged extracted netlist of
+the core and on the schematic of the controller. Rows that name the block
+benches under ``benches/blocks`` come from the schematic, run by hand at the
+three corners. The model and the sequencer's own benches are not built, so
+the phase-margin and sequencer rows are not measured.

@@ -457,6 +457,16 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    is left to come at 2.984 V. The bench prints that error in place of a
    figure.
 
+5.6 Slow_cold load step stops on the extracted core (open)
+   With the extracted core the slow_cold load step gives no figure. The
+   settled run at 1 mA finds no operating point, and its rerun with a
+   1.9 ns maximum step and rshunt ends at 4.04 us with 'timestep too
+   small', while the output sags from 2.978 to 2.947 V and Cz climbs from
+   0.668 to 0.730 V. The core gives at most 0.889 mA into 3.0 V there
+   (6.10), so no settled state at 1 mA exists, and the function, droop,
+   settling and ripple rows stay open at slow_cold until the core meets
+   1.0 mA.
+
 6 Layout
 --------
 
@@ -520,12 +530,27 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    Magic's netlist within 0.5 % in output current.
 
 6.10 Extracted core short of current (open)
-   On the merged extracted netlist of the previous core the bench gave
+   On the merged extracted netlist of the first drawn core the bench gave
    1.588, 0.366 and 2.113 mA at typical, slow_cold and fast_hot, against
-   2.670 mA at typical on the schematic. From 5 to 20 MHz it delivers
-   about 13 % less, and above 60 MHz it falls off. The wiring adds 3.7 pF
-   on x1b, 3.3 pF on x2t and 2.5 pF on x1t, and 0.4 to 0.5 pF on the
-   gates of S8, S3, S6 and S2, which is the likely cause (not analysed).
+   2.670 mA at typical on the schematic. The wiring added 3.7 pF on x1b,
+   3.3 pF on x2t and 2.5 pF on x1t, and 0.4 to 0.5 pF on the gates of S8,
+   S3, S6 and S2. After the attempts of 6.11 the core of the huia_core
+   configuration gives 2.478, 0.889 and 3.399 mA at best (typical at
+   80 MHz, slow_cold at 60 MHz, fast_hot at 80 MHz).
+
+   A diagnosis deck (the signoff core deck at slow_cold and 60 MHz, with a
+   0 V source in series with every device terminal on vhi, vmid and vout of
+   the extracted netlist, started with uic) measured where the charge goes.
+   S8 delivers 1.171 mA, and 0.282 mA of it flows back from vout into vhi:
+   63 uA charges S8's gate, 38 uA S7's gate, 55 uA the S8 drive nodes h8
+   and e8, 67 uA the four level shifters, and the first and inner stages of
+   the drivers the rest. At 5 MHz the packet is complete: C1 falls from
+   1.00 to 0.70 V in B and C2 swings between 1.30 and 1.70 V, so about
+   116 pC reach vout a packet against about 78 pC at 60 MHz. Both the
+   gate charge drawn from vout and the incomplete transfer at 60 MHz would
+   have to shrink to reach 1.0 mA; a lower swing on S8's gate, S7 driven
+   from vmid, or a compact floorplan with shorter gate wiring are the
+   candidates, none tried yet.
 
 6.11 Wire coupling slowed the non-overlap generator (open)
    The first drawn core of this layout gave 0.045, 0.321 and -0.507 mA at

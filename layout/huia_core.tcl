@@ -804,7 +804,7 @@ proc core {} {
     lappend rows [concat \
         [driver_lv d1 b  g1 vdd gnd 10  30] \
         [driver_lv d4 an g4 vdd gnd 6.6 20] \
-        [driver_lv d2 an a2 vdd gnd 3   9]]
+        [driver_lv d2 an a2 vdd gnd 9   27]]
     lappend rows [concat \
         [level_shifter la a ah ahb vdd vhi gnd] \
         [level_shifter_dual lb b bn bh bhb vhi gnd] \

@@ -71,8 +71,10 @@ XRP2  rn    rp    vdd  vdd sg13_lv_pmos w=6u   l=0.3u
 XRN1  rn    rn    gnd  gnd sg13_lv_nmos w=2u   l=1u
 XRN2  ib_vco rn   gnd  gnd sg13_lv_nmos w=2u   l=1u
 XML   com   ib_vco cx   gnd sg13_lv_nmos w=10u  l=0.5u
-* ceiling, the input and the replica together
-XMK2  cx    ib_clamp gnd gnd sg13_lv_nmos w=5.6u  l=2u
+* ceiling, the input and the replica together: 2.4 times ib_clamp puts the
+* top at 77, 62 and 98 MHz (typical, slow_cold, fast_hot), at or just past the
+* extracted core's current peak (Design failures 3.13)
+XMK2  cx    ib_clamp gnd gnd sg13_lv_nmos w=4.8u  l=2u
 * ib_vco is the dominant node of the loop
 XCL   ib_vco gnd  cap_cmim w=3u l=3u
 

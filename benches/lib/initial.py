@@ -17,16 +17,17 @@ VOUT = 3.0
 
 # VCO: clk at vctrl = vref (Hz) and volts per e-fold, vco_corners.sp
 VCO = {
-    "typical":   dict(f_ref=24.4e6, vk=0.077),
-    "slow_cold": dict(f_ref=21.3e6, vk=0.069),
-    "fast_hot":  dict(f_ref=30.8e6, vk=0.101),
+    "typical":   dict(f_ref=24.2e6, vk=0.0775),
+    "slow_cold": dict(f_ref=21.1e6, vk=0.0694),
+    "fast_hot":  dict(f_ref=30.4e6, vk=0.101),
 }
 
-# Pump: supply (V) and net current into 3.0 V (mA) against clk (Hz), core.sp
+# Pump: supply (V) and net current into 3.0 V (mA) against clk (Hz), core.sp on
+# the extracted core. At slow_cold the table ends at the current peak.
 PUMP = {
-    "typical":   (1.2, [(5e6, 0.237), (10e6, 0.477), (20e6, 0.957), (40e6, 1.851), (60e6, 2.491), (80e6, 2.842)]),
-    "slow_cold": (1.0, [(5e6, 0.102), (10e6, 0.206), (20e6, 0.414), (40e6, 0.792), (60e6, 1.035), (80e6, 1.114)]),
-    "fast_hot":  (1.3, [(5e6, 0.327), (10e6, 0.660), (20e6, 1.324), (40e6, 2.542), (60e6, 3.390), (80e6, 3.848)]),
+    "typical":   (1.2, [(5e6, 0.235), (10e6, 0.473), (20e6, 0.948), (40e6, 1.808), (60e6, 2.331), (80e6, 2.478)]),
+    "slow_cold": (1.0, [(5e6, 0.098), (10e6, 0.198), (20e6, 0.397), (40e6, 0.742), (60e6, 0.889)]),
+    "fast_hot":  (1.3, [(5e6, 0.326), (10e6, 0.657), (20e6, 1.318), (40e6, 2.495), (60e6, 3.192), (80e6, 3.399)]),
 }
 
 

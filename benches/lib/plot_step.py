@@ -29,7 +29,7 @@ def main(source, target):
     axis.axvline(STEP_US, color="C3", lw=0.8, ls="--")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("vout (V)")
-    axis.set_title(f"0.1 to 1 mA load step at {STEP_US:g} us, typical corner, schematic")
+    axis.set_title(f"0.1 to 1 mA load step at {STEP_US:g} us, typical corner, extracted core")
     axis.grid(alpha=0.3)
     axis.legend(loc="lower right", fontsize=8)
     figure.tight_layout()
