@@ -267,6 +267,18 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    cap_cmim, and the bias benches that load no capacitor corner stopped
    with an unknown subcircuit. It is a PMOS gate capacitor to vdd.
 
+3.15 VCO ceiling past the extracted core's current peak
+   On the extracted core the net current into 3.0 V peaks at 60 to 65 MHz
+   at slow_cold and near 80 MHz at typical and fast_hot (huia_core
+   configuration), and falls beyond: 0.804 mA at 80 MHz at slow_cold against
+   0.889 mA at 60 MHz. The ceiling of 73.7, 90.6 and 112.2 MHz (slow_cold,
+   typical, fast_hot) sat past the peak at every corner, where more clock
+   gives less current. XMK2 now carries 2.4 times ib_clamp in place of 2.8
+   times, and vco_corners.sp gives 62.0, 77.2 and 97.9 MHz. At fast_hot the
+   ceiling still sits past the peak, where the core delivers about 3 % less
+   than at 80 MHz (interpolated); a lower ceiling would cut the slow_cold
+   current.
+
 4 Power core
 -----------
 
@@ -585,3 +597,11 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    bottom plates) and on the switch gates leaves no margin. A shorter
    floorplan, with the generator and drivers beside the switches that they
    drive, is the next step.
+
+6.12 a2 undershoot on the extracted core
+   The stress bench's start-up at fast_hot on the extracted core gave
+   1.834 V from drain to source on the last PMOS of the a2 driver, against
+   1.65 V for a thin-oxide device (1.576 V on the schematic). a2 drives the
+   gate of XPC (200 um), whose source is x1t, and the likely cause is x1t's
+   edges coupling through that gate against the first-cut driver (3 and
+   9 um); the waveform was not traced. The driver is three times wider.

@@ -13,7 +13,7 @@ Xnov pa pb pc pd en s3s a an b bn c cn d vdd gnd huia_nonoverlap
 Xd1  b   g1  vdd gnd huia_gate_driver_lv wn=10u  wp=30u
 Xd4  an  g4  vdd gnd huia_gate_driver_lv wn=6.6u wp=20u
 * a2 holds XPC's 200 um gate against x1t's edges: three times the first cut,
-* which let a2 undershoot to -0.53 V at fast_hot (Design failures 6.12)
+* which left 1.83 V across its last PMOS at fast_hot (Design failures 6.12)
 Xd2  an  a2  vdd gnd huia_gate_driver_lv wn=9u   wp=27u
 
 * ------------------------------------------------------------------------------

@@ -73,7 +73,7 @@ XRN2  ib_vco rn   gnd  gnd sg13_lv_nmos w=2u   l=1u
 XML   com   ib_vco cx   gnd sg13_lv_nmos w=10u  l=0.5u
 * ceiling, the input and the replica together: 2.4 times ib_clamp puts the
 * top at 77, 62 and 98 MHz (typical, slow_cold, fast_hot), at or just past the
-* extracted core's current peak (Design failures 3.13)
+* extracted core's current peak (Design failures 3.15)
 XMK2  cx    ib_clamp gnd gnd sg13_lv_nmos w=4.8u  l=2u
 * ib_vco is the dominant node of the loop
 XCL   ib_vco gnd  cap_cmim w=3u l=3u
