@@ -576,7 +576,7 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    most of it coupling between neighbouring Metal3 tracks (0.5 um apart)
    and Metal4 spines (0.6 um apart), against a few fF of gates. The
    attempts below were each run by hand in the core deck at slow_cold on
-   the merged netlist (peak of 40, 60 and 80 MHz):
+   the merged netlist (peak of 40, 60 and 80 MHz, or the clocks named):
 
    1. Tracks 1.0 um and spines 1.2 um apart: 0.715 mA at 40 MHz,
       0.764 mA at 60 MHz. Kept. Tracks 2.0 um and spines 2.4 um apart
@@ -591,12 +591,32 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
       0.889 and 0.804 mA. Kept. Twelve times wider gave 0.892 mA at
       60 MHz, no gain, and was not kept.
 
+   5. Edits of the merged extracted netlist, not drawn, run by hand in the
+      core deck at slow_cold (60 and 70 MHz). Waveforms at 60 MHz showed
+      3.4 ns from A's fall to B's rise and 3.7 ns from the held B's fall
+      to A's rise, so C1 charged for only about 9.7 ns of each 33 ns
+      period. The same netlist with the a2 driver of 6.12 gives 0.893 and
+      0.877 mA. The dead-time resistors shortened from 30 to 10 um:
+      0.936 and 0.944 mA; to 3 um: 0.947 mA at 60 MHz. The S8 pull-up
+      devices halved to 40 um, with 10 um: 0.951 mA. The hold resistors
+      lengthened from 45 to 60 um, with 10 um: 0.958 mA. Dead time 3 um,
+      hold 60 um and S8 pull-up 40 um together: 0.983 and 1.004 mA, and
+      with a 75 um hold 0.996 and 1.013 mA. S7's driver on vmid in place
+      of vhi gave 0.730 mA, and XN8 at 80 um no gain (0.986 mA). With the
+      three changes the typical deck stopped at 70 MHz (timestep too small)
+      and gave 2.467 mA at 60 MHz, against 2.330 mA, and fast_hot gave
+      3.592 mA at 70 MHz. None of it is drawn yet: 1.004 mA leaves no
+      margin for the drawn change, the current peak moves to 70 MHz, above
+      the slow_cold ceiling of 62 MHz (3.15), and a longer hold brought the
+      whole-loop stops of 5.3 back before.
+
    The core still misses 1.0 mA at slow_cold on the extracted netlist. The
    schematic reaches only about 1.04 to 1.11 mA there (4.18), so the
    wiring's own load on the flying nodes (2.5 to 3.7 pF, mostly the MIM
-   bottom plates) and on the switch gates leaves no margin. A shorter
-   floorplan, with the generator and drivers beside the switches that they
-   drive, is the next step.
+   bottom plates) and on the switch gates leaves no margin. Drawing the
+   shorter dead time with the VCO ceiling raised to the new peak, and a
+   shorter floorplan with the generator and drivers beside the switches
+   that they drive, are the next steps.
 
 6.12 a2 undershoot on the extracted core
    The stress bench's start-up at fast_hot on the extracted core gave
