@@ -277,7 +277,9 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    times, and vco_corners.sp gives 62.0, 77.2 and 97.9 MHz. At fast_hot the
    ceiling still sits past the peak, where the core delivers about 3 % less
    than at 80 MHz (interpolated); a lower ceiling would cut the slow_cold
-   current.
+   current. The fast_hot start-up ended at 3.1032 V with the new ceiling
+   and 3.1033 V with the old, so the ceiling is not the cause of that
+   overshoot.
 
 4 Power core
 -----------
@@ -547,7 +549,7 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    2.670 mA at typical on the schematic. The wiring added 3.7 pF on x1b,
    3.3 pF on x2t and 2.5 pF on x1t, and 0.4 to 0.5 pF on the gates of S8,
    S3, S6 and S2. After the attempts of 6.11 the core of the huia_core
-   configuration gives 2.478, 0.889 and 3.399 mA at best (typical at
+   configuration gives 2.476, 0.893 and 3.395 mA at best (typical at
    80 MHz, slow_cold at 60 MHz, fast_hot at 80 MHz).
 
    A diagnosis deck (the signoff core deck at slow_cold and 60 MHz, with a
@@ -605,18 +607,31 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
       of vhi gave 0.730 mA, and XN8 at 80 um no gain (0.986 mA). With the
       three changes the typical deck stopped at 70 MHz (timestep too small)
       and gave 2.467 mA at 60 MHz, against 2.330 mA, and fast_hot gave
-      3.592 mA at 70 MHz. None of it is drawn yet: 1.004 mA leaves no
-      margin for the drawn change, the current peak moves to 70 MHz, above
-      the slow_cold ceiling of 62 MHz (3.15), and a longer hold brought the
-      whole-loop stops of 5.3 back before.
+      3.592 mA at 70 MHz (2.659 mA at typical with a 0.5 ns maximum
+      step). The 75 um hold was not tried in the drawing, because a longer
+      hold brought the whole-loop stops of 5.3 back before.
+   6. The changes of 5 drawn (dead-time resistors 3 um, hold resistors
+      60 um or 31 kOhm, S8 pull-up devices 40 um), with the VCO ceiling
+      raised to 67.7, 83.9 and 105.1 MHz to follow the peak. The huia_core
+      configuration gave 0.988, 1.009, 1.012 and 0.961 mA at 60, 65, 70 and
+      80 MHz at slow_cold, 2.823 mA at typical and 3.898 mA at fast_hot,
+      and met the row. The whole-loop runs of the mpvd configuration then
+      stopped more often: the typical start-up stopped at 18.6 us and again
+      in its rerun, and so did the slow_cold efficiency run and the fast_hot
+      stress start-up, so three rows met before had no figure. The likely
+      cause, not traced, is the longer hold, which puts the start of A
+      about 3 ns after the phase edge, where 5.3 placed the stops. By hand, the slow_cold load-step settled run of that design
+      went through with a 0.5 ns maximum step (702 s of analysis) where
+      the rerun's 1.9 ns stopped. The change is kept on a branch of its
+      own and did not land.
 
    The core still misses 1.0 mA at slow_cold on the extracted netlist. The
    schematic reaches only about 1.04 to 1.11 mA there (4.18), so the
    wiring's own load on the flying nodes (2.5 to 3.7 pF, mostly the MIM
-   bottom plates) and on the switch gates leaves no margin. Drawing the
-   shorter dead time with the VCO ceiling raised to the new peak, and a
-   shorter floorplan with the generator and drivers beside the switches
-   that they drive, are the next steps.
+   bottom plates) and on the switch gates leaves no margin. Attempt 6
+   meets it, so the next step is to make the whole-loop runs go through
+   with it: a breakpoint or a smaller maximum step at the held edges, or a
+   hold that ends A's wait sooner.
 
 6.12 a2 undershoot on the extracted core
    The stress bench's start-up at fast_hot on the extracted core gave
