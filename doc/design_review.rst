@@ -11,8 +11,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it,
 working concrete cases by hand. The table below keeps each serious finding,
 its severity, the fix taken into the design, and the run that covers it.
-The status column gives that run's result on the schematic today, from the
-runs named in section 3.
+The status column gives the result of the runs named in section 4, with the
+core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -31,14 +31,19 @@ runs named in section 3.
      - C1 and C2 raised to 420 and 290 pF; capability budgeted with gate
        charge and dead time.
      - loadstep.vout_1ma_v at every corner
-     - Met at typical (3.0006 V). slow_cold stops before a figure; the pump is short of current at 1.0 V (Design failures 4.6). Open.
+     - Met at typical (3.0085 V) and fast_hot (2.9983 V). slow_cold gives
+       no figure: the extracted core delivers at most 0.893 mA into 3.0 V
+       (Design failures 5.6, 6.10). Open.
    * - DR2
      - slow_cold at 90 to 100 MHz with 3 ns dead time: net pump current
        peaks near 80 MHz, so the top of the VCO range is positive feedback.
      - Serious
      - VCO top clamped below the current peak; dead time 1 to 2 ns.
      - loadstep at slow_cold; model pump sweep (not built)
-     - Top clamp lowered to about 42 MHz at typical (Design failures 2.8). The clamp does not track the VCO over corners. Open.
+     - The ceiling tracks the bias unit: 77.2, 62.0 and 97.9 MHz against
+       current peaks near 80, 60 to 65 and 80 MHz on the extracted core,
+       about 3 % past the peak at fast_hot (Design failures 3.15). Met at
+       typical and slow_cold.
    * - DR3
      - typical, 1.1 V, 1 mA with every upper switch thick oxide driven 0 to
        vout: 6.9 pC per period of gate charge, efficiency 38 to 44 %.
@@ -47,13 +52,15 @@ runs named in section 3.
        vin to vhi. S6 is thick oxide after the second review (R3), driven
        from C2 itself, so its gate charge is not drawn from vout.
      - efficiency at every corner, with the charge per period printed
-     - 53.5 % at slow_cold; 34.9 % at fast_hot, missed; the typical run stops before a figure. Open.
+     - 53.83, 53.42 and 53.44 % at typical, slow_cold and fast_hot on the
+       extracted core; 4.67 pC per clk period from vout at typical. Met.
    * - DR4
      - fast_hot, 1.3 V, 1 mA: one packet moves 4.7 nF by 44 mV.
      - Serious
      - Output capacitor 7.5 nF of sg13_hv MOS.
      - loadstep.ripple_mv at fast_hot
-     - 22.3 mV at typical. The fast_hot run stops before a figure. Open.
+     - 23.15, 31.43 mV at typical and fast_hot on the extracted core;
+       slow_cold gives no figure (DR1). Met at typical and fast_hot.
    * - DR5
      - 0.1 to 1 mA step: the proportional path leaves about 160 mV that the
        integrator removes at a 16 us time constant.
@@ -61,14 +68,19 @@ runs named in section 3.
      - Dead-banded boost of 20 to 40 uA on the compensation capacitor, one
        step of about a decade of clock per event; zero at 7 kHz.
      - loadstep.settle_us at every corner; model phase margin (not built)
-     - 2.51 us at typical. Corners open.
+     - 1.838 and 1.86 us at typical and fast_hot on the extracted core;
+       slow_cold gives no figure (DR1). Open at slow_cold.
    * - DR6
      - 33 whole-loop runs at 10 minutes each exceed 30 minutes of CI.
      - Serious
      - Settled runs of 3 us; ngspice steps of 2 ns with the analog
        truncation tolerance kept (xtrtol); each deck prints its analysis time.
      - CI wall time of ``.ci/run``
-     - 35.8 minutes wall in the clean-clone run of .ci/run on 8 cores; the fast_hot stress start-up alone runs into its 25 minute limit. Open.
+     - The full runs of section 4 took 12321 s of ngspice analysis time
+       in the mpvd configuration (stress included) and about 1560 s of
+       wall time for the three core decks, on a machine running about 11
+       simulations on 8 cores, so the times are high. Open while a whole
+       run may exceed about 3 core-hours.
    * - DR7
      - Start-up at slow_cold: a cross-coupled vhi selector sits near 0.4 V,
        so S2 and S7 never close and the output stalls.
@@ -77,13 +89,16 @@ runs named in section 3.
        rises, then tied to vout; S2 self-starts through 200 kOhm to x1b; the
        loop preset is held until the flag rises.
      - startup at every corner; stress re-enable run
-     - slow_cold ends at 0.275 V, missed; the typical run stops at 5.2 us before a figure. Open.
+     - The typical start-up reads 3.0673 V; slow_cold does not start
+       (0.632 V at 12 us, Design failures 4.19). Open.
    * - DR8
      - fast_hot, 1 to 0.1 mA: S8's gate-source voltage reaches 3.30 to 3.41 V.
      - Serious
      - S8's gate swings vin to vhi.
      - stress.hv_peak_v
-     - The fast_hot stress runs stop before a figure. Not measured.
+     - The stress bench at fast_hot prints 3.648 V as its worst sg13_hv
+       figure, gate to drain on a level-shifter latch PMOS in re-enable
+       (Design failures 4.20); S8's own peak is not printed. Open.
    * - DR9
      - Start-up and re-enable at fast_hot: integrator wind-up overshoots the
        output to 3.2 to 3.35 V.
@@ -91,7 +106,9 @@ runs named in section 3.
      - Output clamp of the amplifier at the VCO top; vctrl and the
        compensation capacitor preset while en or the flag is low.
      - stress scenarios; startup
-     - The fast_hot stress runs stop before a figure. Not measured.
+     - Re-enable peaks at 3.129 V and the 1 to 0.1 mA step at 3.102 V at
+       fast_hot; the fast_hot start-up reads 3.1032 V 2 us after the
+       band, over 3.09 V. Open.
 
 2 Second review
 ---------------
@@ -113,7 +130,8 @@ shortest simulation that shows it, or is held for the part that is not built.
      - The load-step bench runs a settled 1 mA record first, checks its drift
        (at most 10 mV over its last microsecond), and judges settling against
        its packet average (``benches/lib/post_step.py``).
-     - Built. 2.51 us at typical against the settled run's 2.9994 V.
+     - Built. 1.838 us at typical against the settled run's 2.9977 V, on the
+       extracted core.
    * - R2
      - At fast_hot, a 1 to 0.1 mA step lets a plain boost hunt without end,
        with the VCO stopped at the bottom.
@@ -125,7 +143,9 @@ shortest simulation that shows it, or is held for the part that is not built.
      - S6 thin oxide sees about 1.6 V in regulation and 2 V or more at
        start-up.
      - S6 is sg13_hv with its well on x2t and a gate driven from C2.
-     - S6 is sg13_hv. Its fast_hot stress is not measured yet.
+     - S6 is sg13_hv. The stress bench prints only the worst device, a
+       level-shifter PMOS at 3.648 V (DR8), so S6's own peak is not
+       printed. Open with DR8.
 
 3 Review of the first cut
 -------------------------
@@ -154,12 +174,15 @@ with its repair and the run that covers it. "Block bench" means a deck under
        current from huia_bias; a ceiling from the same share, and no
        running floor: below a set current the ring halts with clk low.
      - ``vco_corners.sp``, ``vco_stop.sp``; regulation at every corner
-     - Landed. Block bench: 24.4, 21.3 and 30.8 MHz at vctrl = vref
-       (typical, slow_cold, fast_hot), ceiling 90.6, 73.7 and 112.2 MHz,
-       the clock stopped at every bottom clamp (Design failures 3.9, 3.12).
-       Whole loop: regulation at 0.5 mA holds 2.998 V (slow_cold) and
-       2.988 V (fast_hot), against 2.896 and 3.165 V before. Light loads
-       at fast_hot are regulated in bursts. Met.
+     - Landed. Block bench: 24.2, 21.1 and 30.4 MHz at vctrl = vref
+       (typical, slow_cold, fast_hot), ceiling 77.2, 62.0 and 97.9 MHz, at
+       the extracted core's current peak at slow_cold and typical and about
+       3 % past it at fast_hot (Design failures 3.15); the clock stopped at
+       every bottom clamp (Design failures 3.9, 3.12). Whole loop:
+       regulation at 0.5 mA holds 2.9996, 2.9975 and 2.9878 V (typical,
+       slow_cold, fast_hot), against 2.896 and 3.165 V at slow_cold and
+       fast_hot before. Light loads at fast_hot are regulated in bursts.
+       Met.
    * - RV2
      - Pump short of current at slow_cold: 0.41 mA net at best into 3.0 V.
        S2 and S6 gates take 10 to 15 ns, and S8 closes with S5 so charge
@@ -168,10 +191,11 @@ with its repair and the run that covers it. "Block bench" means a deck under
      - Fast local-domain drivers; S3 and S5 driven from a middle rail;
        S5 gated by an S3 replica; a hard pull on S8's gate as S5 closes.
      - core_capability row of huia_core (``benches/core.sp``)
-     - Landed and drawn. On the extracted core the deck gives 2.478,
-       0.889 and 3.399 mA at best (typical, slow_cold, fast_hot), so
-       slow_cold still misses 1.0 mA (Design failures 4.18, 6.10, 6.11).
-       Open at slow_cold.
+     - Landed and drawn. On the extracted core the deck gives 2.476,
+       0.893 and 3.395 mA at best (typical, slow_cold, fast_hot), so
+       slow_cold still misses 1.0 mA. A drawn change with a shorter dead
+       time reached 1.012 mA but made whole-loop runs stop, and did not
+       land (Design failures 4.18, 6.10, 6.11). Open at slow_cold.
    * - RV3
      - Bottom-plate estimate of 7 % against the kit's 0.5 to 0.7 %.
      - Serious
@@ -180,8 +204,8 @@ with its repair and the run that covers it. "Block bench" means a deck under
      - efficiency; extraction
      - Landed with 0.7 % plus edge, and replaced by extraction: the drawn
        core keeps Metal2 to Metal4 out from under the MIM arrays, and
-       efficiency at 1 mA and 1.1 V on the extracted core is 54.01 %,
-       53.64 % and 53.55 % (typical, slow_cold, fast_hot). Met.
+       efficiency at 1 mA and 1.1 V on the extracted core is 53.83 %,
+       53.42 % and 53.44 % (typical, slow_cold, fast_hot). Met.
    * - RV4
      - Wells of S3, S6 and S8 forward-biased by up to 1.5 V while they
        conduct.
@@ -189,12 +213,13 @@ with its repair and the run that covers it. "Block bench" means a deck under
      - Cross-coupled well selectors to the higher terminal, with leakers,
        and gate-driven well ties.
      - stress bench junction figure
-     - Landed in the schematic. On the core bench the largest forward bias
-       is 0.10, 0.29 and 0.24 V (S3, S6, S8) at slow_cold and 0.17, 0.26
-       and 0.34 V at fast_hot, 0.38 V for S8 at a 2 MHz clock (failures
-       4.10). The stress bench prints the largest forward bias over its
-       scenarios: 1.605 V at fast_hot, on XMC1's source to its well in
-       start-up (Design failures 4.22). Open.
+     - Landed and drawn. On the schematic core bench the largest forward
+       bias is 0.10, 0.29 and 0.24 V (S3, S6, S8) at slow_cold and 0.17,
+       0.26 and 0.34 V at fast_hot, 0.38 V for S8 at a 2 MHz clock
+       (Design failures 4.10). The stress bench on the extracted core
+       prints the largest forward bias over its scenarios: 1.578 V at
+       fast_hot, on XMC1's source to its well in start-up (Design failures
+       4.22). Open.
    * - RV5
      - The preset release at the typical start-up fired a full raise step
        past the top clamp, and vcz wound up to 0.80 V.
@@ -203,10 +228,10 @@ with its repair and the run that covers it. "Block bench" means a deck under
        asked for, the timer charges only on a free side, and a boost stops
        when Cz nears a clamp tap. Clamps referenced to vref.
      - startup at every corner; stress
-     - Landed. Typical start-up 3.075 V 2 us after entering the band
-       (peak 3.089 V). fast_hot reads 3.118 V (peak 3.135 V, budget
-       3.20 V), and slow_cold does not start (Design failures 4.19). Open at the
-       corners.
+     - Landed. On the extracted core the typical start-up reads 3.0673 V
+       2 us after entering the band, fast_hot 3.1032 V (limit 3.09 V), and
+       slow_cold does not start: the output is at 0.632 V at 12 us (Design
+       failures 4.19). Open at the corners.
    * - RV6
      - Settled benches reused typical initial conditions at every corner
        and ended after 3 us, before the integrator had removed its error.
@@ -218,9 +243,9 @@ with its repair and the run that covers it. "Block bench" means a deck under
        ends 2 us after the output enters the band.
      - regulation, mismatch, efficiency, load and line step, start-up
      - Built. Three of ten mismatch samples are still moving at the end
-       of their run (10.2 to 15.8 mV to come), because the boost re-arms
+       of their run (10.3 to 16.0 mV to come), because the boost re-arms
        only inside the band and the linear path needs about 20 us (Design
-       failures 2.13); the other seven read 2.9525 to 3.0202 V. Open for
+       failures 2.13); the other seven read 2.9519 to 3.0205 V. Open for
        the mismatch row.
    * - RV7
      - The efficiency window counted energy entering or leaving the output
@@ -229,8 +254,8 @@ with its repair and the run that covers it. "Block bench" means a deck under
      - Whole packets in the settled state with the stored-energy change
        corrected and printed.
      - efficiency
-     - Built. The correction is printed with each run (for example
-       -0.002 points at typical). Met.
+     - Built. The correction is printed with each run (+0.140 points at
+       typical on the extracted core). Met.
    * - RV8
      - S3 read as open once g3 passed 0.46 V, while S3 opens only near
        1.0 to 1.8 V.
@@ -239,7 +264,9 @@ with its repair and the run that covers it. "Block bench" means a deck under
      - core paths at three corners
      - Landed in the schematic. A closes 2.53 ns (slow_cold) and 1.32 ns
        (fast_hot) after S3 reads off on the core bench; typical was not
-       timed. Met at the two corners timed.
+       timed. On the extracted core at slow_cold and 60 MHz S4 closes
+       4.7 ns after S3 stops conducting (a diagnosis deck run by hand, not
+       a bench). Met at the corners timed.
    * - RV9
      - Whole-loop runs stopped: the clock converter's NOR latch regenerated
        within one step, Newton ran its nodes to kilovolts, and PSP
@@ -260,11 +287,14 @@ with its repair and the run that covers it. "Block bench" means a deck under
 4 Runs
 ------
 
-The status column comes from ``signoff run signoff/mpvd.toml`` (configuration
+The status columns come from ``signoff run signoff/mpvd.toml`` (configuration
 mpvd) and ``signoff run signoff/huia_core.toml`` (configuration huia_core),
 run in full in the work tree of the design before it landed, with huia_core
 drawn and extracted: the output rows run on the merged extracted netlist of
-the core and on the schematic of the controller. Rows that name the block
-benches under ``benches/blocks`` come from the schematic, run by hand at the
-three corners. The model and the sequencer's own benches are not built, so
-the phase-margin and sequencer rows are not measured.
+the core and on the schematic of the controller. The stress bench of that
+mpvd run was stopped with the run and was rerun alone with
+``signoff sim signoff/mpvd.toml stress --corner fast_hot`` on the same
+design. Rows that name the block benches under ``benches/blocks`` come from
+the schematic, run by hand at the three corners. The model and the
+sequencer's own benches are not built, so the phase-margin and sequencer
+rows are not measured.

@@ -406,19 +406,24 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
 4.20 Level-shifter outputs undershoot (open)
    The large pull-down's gate-drain coupling kicks the low output to about
    -0.3 V, so the latch PMOS sees 3.43 to 3.50 V gate to drain, 4 to 6 %
-   over its rating, and the S3 driver's first PMOS 3.34 V.
+   over its rating, and the S3 driver's first PMOS 3.34 V. On the extracted
+   core the stress bench's worst sg13_hv figure is 3.648 V gate to drain on
+   a latch PMOS of the D shifter in the fast_hot re-enable.
 
 4.21 S8 over its rating in the fast_hot start-up (open)
    The stress bench's start-up at 1 mA and 1.3 V gives 3.603 V from S8's
    drain to source, against 3.3 V, while the output is still low. The
    cause is not analysed yet. The S8 gate bias acts on x2t against vout,
-   and in start-up vout lags far behind x2t.
+   and in start-up vout lags far behind x2t. On the extracted core the
+   stress bench names the D level shifter as its worst device (4.20), so
+   S8's own peak there is not printed.
 
 4.22 vhi charged through a switch's well at start-up (open)
    The stress bench's junction figure reads 1.605 V of forward bias from
    XMC1's source (x1t) to its well (vhi) in the fast_hot start-up. While
    vhi is still low, x1t rises to about two inputs and the body diode of
-   XMC1 charges vhi, which in silicon injects into the substrate. A
+   XMC1 charges vhi, which in silicon injects into the substrate (1.578 V
+   on the extracted core). A
    start-up path of its own from x1t to vhi, drawn as a diode-connected
    device, is the next step.
 
