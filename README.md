@@ -35,28 +35,34 @@ The ports of `huia_top` are listed below.
 
 ## 3 Results
 
-Every figure below comes from the schematic, in the runs `signoff run signoff/mpvd.toml` (configuration mpvd) and `signoff run signoff/huia_core.toml` (configuration huia_core) of `.ci/run` on a clean clone, at the corner named. No layout is drawn yet, so no figure comes from an extracted netlist. At typical every built row holds. At slow_cold the core is short of 1 mA at 1.0 V and does not start from an empty output, and at fast_hot the start-up overshoots and the load step settles slowly; `signoff/pending` lists each miss with its reason, and `doc/failures.rst` gives the causes.
+Every figure below comes from the runs `signoff run signoff/mpvd.toml` (configuration mpvd) and `signoff run signoff/huia_core.toml` (configuration huia_core), made in the work tree of the design before it landed, at the corner named; the stress figures come from `signoff sim signoff/mpvd.toml stress --corner fast_hot` on the same design, because the full run was stopped before its stress bench ended. huia_core (power stage, drivers, level shifters and non-overlap generator) is drawn by `layout/huia_core.tcl` and extracted, so every mpvd row runs on the merged extracted netlist of the core with the controller on its schematic (source "extracted core"). At typical every built row holds except the mismatch run. At slow_cold the extracted core gives at most 0.893 mA into 3.0 V, so the 1 mA rows have no figure and the converter does not start; at fast_hot the start-up ends 13 mV over the band and a level shifter is over its rating. `signoff/pending` lists each miss with its reason, and `doc/failures.rst` gives the causes.
 
 | Figure (bench) | Limit | typical | slow_cold | fast_hot | Source |
 |----------------|-------|---------|-----------|----------|--------|
-| Output at 1 mA after the load step (loadstep) | 2.91 to 3.09 V | 3.0141 V | 2.8983 V, missed | 2.9255 V | schematic |
-| Droop, 0.1 to 1 mA (loadstep) | at most 300 mV | 110.1 mV | 125.9 mV | 125.4 mV | schematic |
-| Settling within 30 mV (loadstep) | at most 5 us | 1.832 us | over 7 us, missed | over 7 us, missed | schematic |
-| Ripple at 1 mA (loadstep) | at most 50 mV | 23.3 mV | 15.1 mV | 31.8 mV | schematic |
-| Start-up output at 0.5 mA (startup) | 2.91 to 3.09 V | 3.075 V | no start-up, missed | 3.118 V, missed | schematic |
-| Output at 0.5 mA (regulation) | 2.91 to 3.09 V | 3.000 V | 2.998 V | 2.988 V | schematic |
-| Output at 0.5 mA, ten mismatch samples (regulation) | 2.91 to 3.09 V | four samples 2.992 to 3.007 V, six still moving after 7 us, missed | | | schematic |
-| Efficiency at 1 mA, 1.1 V (efficiency) | at least 45 % | 55.8 % | 54.9 % | 55.0 % | schematic |
-| Line-step settling within 3 %, 0 C and 85 C (linestep) | at most 5 us | 0 us | 0 us | 0 us | schematic |
-| Controller current at 0.1 mA (quiescent) | at most 200 uA | 41.9 uA | | | schematic |
-| Peak voltage on an sg13_hv device (stress) | at most 3.3 V | | | 3.603 V, missed | schematic |
-| Peak voltage on an sg13_lv device (stress) | at most 1.65 V | | | 1.576 V | schematic |
-| Largest source or drain junction forward bias, design target (stress) | at most 0.3 V | | | 1.605 V, missed | schematic |
-| Bias unit 50 us after a 1 ms ramp, over that after a 1 us ramp (biasstart) | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | schematic |
-| Core net current into 3.0 V, best over the clock range (huia_core, core) | at least 1.0 mA | 2.506 mA | 0.910 mA, missed | 3.445 mA | schematic |
-| Phase margin, model agreement, sequencer rows | see the limits | not built | | | |
+| Output at 1 mA after the load step (loadstep) | 2.91 to 3.09 V | 3.0085 V | no figure, the run stops, missed | 2.9983 V | extracted core |
+| Droop, 0.1 to 1 mA (loadstep) | at most 300 mV | 113.2 mV | no figure, missed | 158.9 mV | extracted core |
+| Settling within 30 mV (loadstep) | at most 5 us | 1.838 us | no figure, missed | 1.86 us | extracted core |
+| Ripple at 1 mA (loadstep) | at most 50 mV | 23.15 mV | no figure, missed | 31.43 mV | extracted core |
+| Start-up output at 0.5 mA (startup) | 2.91 to 3.09 V | 3.0673 V | no start-up (0.632 V at 12 us), missed | 3.1032 V, missed | extracted core |
+| Output at 0.5 mA (regulation) | 2.91 to 3.09 V | 2.9996 V | 2.9975 V | 2.9878 V | extracted core |
+| Output at 0.5 mA, ten mismatch samples (regulation) | 2.91 to 3.09 V | seven samples 2.9519 to 3.0205 V, three still moving at the end of their run, missed |  |  | extracted core |
+| Efficiency at 1 mA, 1.1 V (efficiency) | at least 45 % | 53.83 % | 53.42 % | 53.44 % | extracted core |
+| Line-step settling within 3 %, 0 C and 85 C (linestep) | at most 5 us | 0 us | 0 us | 0 us | extracted core |
+| Controller current at 0.1 mA (quiescent) | at most 200 uA | 46.34 uA |  |  | extracted core |
+| Peak voltage on an sg13_hv device (stress) | at most 3.3 V |  |  | 3.648 V, missed | extracted core |
+| Peak voltage on an sg13_lv device (stress) | at most 1.65 V |  |  | 1.562 V | extracted core |
+| Largest source or drain junction forward bias, design target (stress) | at most 0.3 V |  |  | 1.578 V, missed | extracted core |
+| Bias unit 50 us after a 1 ms ramp, over that after a 1 us ramp (biasstart) | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | schematic (bias alone) |
+| Core net current into 3.0 V, best over the clock range (huia_core, core) | at least 1.0 mA | 2.476 mA | 0.893 mA, missed | 3.395 mA | extracted core |
+| DRC of the drawn core (huia_core) | no errors | one recommended rule, MIM.gR (0.535 mm2 of MIM against 0.175 mm2 a chip), missed |  |  | layout |
+| LVS of the drawn core (huia_core) | match | 229 devices and 11 ports match |  |  | layout |
+| Phase margin, model agreement, sequencer rows | see the limits | not built |  |  |  |
 
-A whole-loop run that stops in ngspice is rerun once with a 1.9 ns maximum step and 1e12 Ohm from every node to ground, and both logs are kept (`doc/failures.rst`, 1.4). In these runs the typical regulation run needed its rerun.
+A whole-loop run that stops in ngspice is rerun once with a 1.9 ns maximum step and 1e12 Ohm from every node to ground, and both logs are kept (`doc/failures.rst`, 1.4).
+
+The drawn core is shown below (`layout/plot.py`), with the flying capacitors and reservoirs at the top and the rows of devices below them.
+
+![Drawn core](doc/huia_core_layout.png)
 
 The typical load step of that run is drawn below (`benches/lib/plot_step.py`, which `make loadstep` also calls).
 
