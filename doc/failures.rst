@@ -479,12 +479,13 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
 5.6 Slow_cold load step stops on the extracted core (open)
    With the extracted core the slow_cold load step gives no figure. The
    settled run at 1 mA finds no operating point, and its rerun with a
-   1.9 ns maximum step and rshunt ends at 4.04 us with 'timestep too
-   small', while the output sags from 2.978 to 2.947 V and Cz climbs from
-   0.668 to 0.730 V. The core gives at most 0.889 mA into 3.0 V there
-   (6.10), so no settled state at 1 mA exists, and the function, droop,
-   settling and ripple rows stay open at slow_cold until the core meets
-   1.0 mA.
+   1.9 ns maximum step and rshunt ends at 3.00 us with 'timestep too
+   small' at node xps_fhb, while the output sags from 3.000 to 2.947 V. The
+   core gives at most 0.893 mA into 3.0 V there (6.10), so no settled
+   state at 1 mA exists, and the function, droop, settling and ripple rows
+   stay open at slow_cold until the core meets 1.0 mA. The step run is now
+   started only after the settled run has given its final value, which
+   saves its CPU time when the settled run fails.
 
 6 Layout
 --------

@@ -76,6 +76,8 @@ Two commands do all the set-up on a fresh machine. The main job runs the typical
 
     make loadstep
 
+The drawn core's GDS, its extraction by Magic and the merged netlist that the benches simulate are made with `make layout` (`layout/build.sh`, `layout/merge.py`).
+
 The tests (unit tests of the measurement code, then the whole sign-off) run with:
 
     make test
