@@ -628,7 +628,8 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
       cause, not traced, is the longer hold, which puts the start of A
       about 3 ns after the phase edge, where 5.3 placed the stops. By hand, the slow_cold load-step settled run of that design
       went through with a 0.5 ns maximum step (702 s of analysis) where
-      the rerun's 1.9 ns stopped. The change is kept on a branch of its
+      the rerun's 1.9 ns stopped, and its slow_cold efficiency rerun went
+      through with 1 ns and with 0.5 ns (225 and 232 s). The change is kept on a branch of its
       own and did not land.
 
    The core still misses 1.0 mA at slow_cold on the extracted netlist. The
