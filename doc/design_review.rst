@@ -76,11 +76,13 @@ core extracted.
      - Settled runs of 3 us; ngspice steps of 2 ns with the analog
        truncation tolerance kept (xtrtol); each deck prints its analysis time.
      - CI wall time of ``.ci/run``
-     - The full runs of section 4 took 12321 s of ngspice analysis time
-       in the mpvd configuration (stress included) and about 1560 s of
-       wall time for the three core decks, on a machine running about 11
-       simulations on 8 cores, so the times are high. Open while a whole
-       run may exceed about 3 core-hours.
+     - The clean-clone run of .ci/run took 2079 s of wall time on 8
+       cores. Its benches took 9120 s of ngspice analysis time in the
+       mpvd configuration (start-up 2966 s, regulation with mismatch 1757
+       s, load step 1511 s, line step 1312 s, stress 926 s, efficiency
+       597 s, controller current 52 s) and about 950 s of wall time for
+       the three core decks, about 2.8 core-hours in all. Met, with
+       little to spare.
    * - DR7
      - Start-up at slow_cold: a cross-coupled vhi selector sits near 0.4 V,
        so S2 and S7 never close and the output stalls.
