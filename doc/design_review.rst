@@ -290,13 +290,11 @@ with its repair and the run that covers it. "Block bench" means a deck under
 ------
 
 The status columns come from ``signoff run signoff/mpvd.toml`` (configuration
-mpvd) and ``signoff run signoff/huia_core.toml`` (configuration huia_core),
-run in full in the work tree of the design before it landed, with huia_core
+mpvd) and ``signoff run signoff/huia_core.toml`` (configuration huia_core)
+in the run of ``.ci/run`` on a clean clone of this design, with huia_core
 drawn and extracted: the output rows run on the merged extracted netlist of
-the core and on the schematic of the controller. The stress bench of that
-mpvd run was stopped with the run and was rerun alone with
-``signoff sim signoff/mpvd.toml stress --corner fast_hot`` on the same
-design. Rows that name the block benches under ``benches/blocks`` come from
+the core and on the schematic of the controller. The same runs in the work
+tree before the design landed gave the same figures. Rows that name the block benches under ``benches/blocks`` come from
 the schematic, run by hand at the three corners. The model and the
 sequencer's own benches are not built, so the phase-margin and sequencer
 rows are not measured.
