@@ -23,7 +23,9 @@ VCO = {
 }
 
 # Pump: supply (V) and net current into 3.0 V (mA) against clk (Hz), core.sp on
-# the extracted core. At slow_cold the table ends at the current peak.
+# the extracted core. At slow_cold the table ends at the current peak. The 5
+# and 10 MHz points come from that deck's earlier sweep, which began at 5 MHz;
+# the deck now starts at 20 MHz.
 PUMP = {
     "typical":   (1.2, [(5e6, 0.235), (10e6, 0.473), (20e6, 0.948), (40e6, 1.808), (60e6, 2.331), (80e6, 2.478)]),
     "slow_cold": (1.0, [(5e6, 0.098), (10e6, 0.198), (20e6, 0.397), (40e6, 0.742), (60e6, 0.889)]),
