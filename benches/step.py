@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# step.py  load-step and line-step benches, settled run then step run
+# step.py  load-step, load-pulse and line-step benches
 # ==============================================================================
 
 import argparse
@@ -59,6 +59,31 @@ def load_decks(corner, supply):
 
 
 # ------------------------------------------------------------------------------
+# Load pulse: settled 1 mA, 1 to 0.1 mA at 4 us, 0.1 to 1 mA 5 us later
+# ------------------------------------------------------------------------------
+# The pulse run starts at 1 mA from the table and must have settled by the
+# fall, where its level is the final value of the second step. The 0.1 mA
+# level comes from a settled run of its own, beside it.
+PULSE_FALL = 4e-6
+PULSE_RISE = 9e-6
+PULSE_STOP = "14.5u"
+
+def pulse_decks(corner, supply):
+    heavy = initial.control_voltage(corner, supply, 1.0)
+    light = initial.running_control_voltage(corner, supply, 0.1)
+    print(f"info: start at vctrl {heavy:.4f} V (1 mA) and {light:.4f} V (0.1 mA)")
+    enable = f"pwl(0 0 1n 0 2n {supply})"
+    fall, rise = PULSE_FALL, PULSE_RISE
+    load = f"pwl(0 1 {fall:.4g} 1 {fall + 10e-9:.5g} 0.1 {rise:.4g} 0.1 {rise + 10e-9:.5g} 1)"
+    return {
+        "light": sources(supply, supply, light, supply, "0.1", enable)
+        + settle.control("light", 8e-6, 2e-6, 3, 4e-6, VECTORS),
+        "pulse": sources(supply, supply, heavy, supply, load, enable)
+        + fixed("pulse", PULSE_STOP),
+    }
+
+
+# ------------------------------------------------------------------------------
 # Line step: settled at 1.0 V, then 1.3 to 1.0 V from 1 us to 2 us, 0.1 mA
 # ------------------------------------------------------------------------------
 # The input is set here, not by the corner, and en follows it. The settled
@@ -80,21 +105,28 @@ def line_decks(corner, supply):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("kind", choices=["load", "line"])
+    parser.add_argument("kind", choices=["load", "line", "pulse"])
     arguments = parser.parse_args(argv)
+    makers = {"load": load_decks, "line": line_decks, "pulse": pulse_decks}
     try:
         header, netlist, directory = deck.environment()
         corner, supply = deck.corner()
-        decks = load_decks(corner, supply) if arguments.kind == "load" else line_decks(corner, supply)
+        decks = makers[arguments.kind](corner, supply)
         texts = {name: deck.compose(f"{arguments.kind} step, {name}", header, netlist, body, settled=True)
                  for name, body in decks.items()}
-        # The step is judged against the settled run's final value, so it is
-        # started only once the settled run has given one.
-        deck.run("settled", texts["settled"], directory)
-        deck.run("step", texts["step"], directory)
+        if arguments.kind == "pulse":
+            deck.run_all(texts, directory)
+        else:
+            # The step is judged against the settled run's final value, so it
+            # is started only once the settled run has given one.
+            deck.run("settled", texts["settled"], directory)
+            deck.run("step", texts["step"], directory)
     except (MeasureError, KeyError, ValueError) as error:
         print(f"error: {error}")
         return 1
+    if arguments.kind == "pulse":
+        return post_step.main(["pulse", "--directory", str(directory), "--step", str(PULSE_FALL),
+                               "--rise", str(PULSE_RISE)])
     if arguments.kind == "line":
         extra = ["--band-share", "0.03", "--window", "6e-6", "--span", "4e-6", "--step", "1e-6",
                  "--residual", str(LINE_RESIDUAL)]

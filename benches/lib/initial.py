@@ -22,6 +22,11 @@ VCO = {
     "fast_hot":  dict(f_ref=30.4e6, vk=0.101),
 }
 
+# VCO: vctrl of the first clk edge as vctrl rises through the floor (V),
+# vco_stop.sp. At fast_hot the 0.1 mA need lies below it, where the ring
+# stands still and the loop runs in bursts.
+RESTART = {"typical": 0.396, "slow_cold": 0.403, "fast_hot": 0.371}
+
 # Pump: supply (V) and net current into 3.0 V (mA) against clk (Hz), core.sp on
 # the extracted core. At slow_cold the table ends at the current peak. The 5
 # and 10 MHz points come from that deck's earlier sweep, which began at 5 MHz;
@@ -67,3 +72,12 @@ def control_voltage(corner, vin, load_ma):
     except KeyError as error:
         raise MeasureError(f"no VCO table for corner {corner}") from error
     return VREF + vco["vk"] * math.log(needed_clock(corner, vin, load_ma) / vco["f_ref"])
+
+
+def running_control_voltage(corner, vin, load_ma):
+    """vctrl of the settled loop, but not below the VCO's restart, so that a settled run starts with a clock."""
+    try:
+        floor = RESTART[corner]
+    except KeyError as error:
+        raise MeasureError(f"no VCO restart for corner {corner}") from error
+    return max(control_voltage(corner, vin, load_ma), floor)
