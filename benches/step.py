@@ -39,6 +39,37 @@ rusage time
 """
 
 
+def pulse_control(record, fall, stop):
+    """Run to the fall, and on past it only where Cz holds still there.
+
+    A run that has not settled at the fall gives no figure, so it ends there
+    (at slow_cold, where the core is short of 1 mA, the whole record took
+    1437 s in its rerun). The limit here is twice the drift test's, which
+    post_step.py applies to the record.
+    """
+    limit = 2 * settle.RESIDUAL_V * settle.DIVIDER * settle.GM_AMP / settle.CZ
+    return f"""
+.control
+set xtrtol=7
+set wr_singlescale
+stop when time > {fall:.4g}
+tran 2n {stop}
+meas tran cz_a avg v(xdut.xamp.vcz) from={fall - 1e-6:.4g} to={fall - 0.5e-6:.4g}
+meas tran cz_b avg v(xdut.xamp.vcz) from={fall - 0.5e-6:.4g} to={fall:.4g}
+let cz_slope = abs(cz_b - cz_a) / 0.5e-6
+echo "settle: Cz moves $&cz_slope V/s at the fall"
+if cz_slope < {limit:.4g}
+  delete all
+  resume
+else
+  echo "settle: not settled at the fall, the run ends there"
+end
+wrdata {record}.txt {' '.join(VECTORS)}
+rusage time
+.endc
+"""
+
+
 # ------------------------------------------------------------------------------
 # Load step: settled at 1 mA, then 0.1 to 1 mA with a 10 ns edge at 3 us
 # ------------------------------------------------------------------------------
@@ -79,7 +110,7 @@ def pulse_decks(corner, supply):
         "light": sources(supply, supply, light, supply, "0.1", enable)
         + settle.control("light", 8e-6, 2e-6, 3, 4e-6, VECTORS),
         "pulse": sources(supply, supply, heavy, supply, load, enable)
-        + fixed("pulse", PULSE_STOP),
+        + pulse_control("pulse", fall, PULSE_STOP),
     }
 
 

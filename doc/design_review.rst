@@ -285,6 +285,13 @@ with its repair and the run that covers it. "Block bench" means a deck under
        slow_cold load step stops in both its runs, where the core is short
        of 1 mA and no settled state exists (Design failures 5.6). Open for
        slow_cold.
+   * - LP1
+     - A 1 to 0.1 mA step from the settled 1 mA state: lowering step 1.3 us
+       late, and the spent timer left the next rise unboosted.
+     - Serious
+     - A timer per direction, bled while its side is off; 0.15 us filters.
+     - loadpulse
+     - STATUS
 
 4 Runs
 ------

@@ -163,6 +163,23 @@ def test_unknown_corner_fails():
         initial.control_voltage("no_such_corner", 1.2, 1.0)
 
 
+def test_running_start_is_held_at_the_restart(monkeypatch):
+    monkeypatch.setitem(initial.PUMP, "bench_corner", (1.2, [(10e6, 0.5), (40e6, 2.0)]))
+    monkeypatch.setitem(initial.VCO, "bench_corner", dict(f_ref=20e6, vk=0.08))
+    monkeypatch.setitem(initial.RESTART, "bench_corner", 0.45)
+    # 0.1 mA needs 2 MHz, 0.184 V under vref, so the start is the restart
+    assert initial.running_control_voltage("bench_corner", 1.2, 0.1) == pytest.approx(0.45)
+    # 1 mA needs vref, above the restart, so the table stands
+    assert initial.running_control_voltage("bench_corner", 1.2, 1.0) == pytest.approx(initial.VREF, abs=1e-9)
+
+
+def test_running_start_of_an_unknown_corner_fails(monkeypatch):
+    monkeypatch.setitem(initial.PUMP, "bench_corner", (1.2, [(10e6, 0.5), (40e6, 2.0)]))
+    monkeypatch.setitem(initial.VCO, "bench_corner", dict(f_ref=20e6, vk=0.08))
+    with pytest.raises(MeasureError):
+        initial.running_control_voltage("bench_corner", 1.2, 0.1)
+
+
 # ------------------------------------------------------------------------------
 # Rerun of a stopped deck
 # ------------------------------------------------------------------------------
