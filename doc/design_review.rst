@@ -286,12 +286,12 @@ with its repair and the run that covers it. "Block bench" means a deck under
        of 1 mA and no settled state exists (Design failures 5.6). Open for
        slow_cold.
    * - LP1
-     - A 1 to 0.1 mA step from the settled 1 mA state: lowering step 1.3 us
-       late, and the spent timer left the next rise unboosted.
+     - 1 to 0.1 mA step: the lowering step comes 1.3 us late, and the spent
+       timer leaves the next rise unboosted.
      - Serious
-     - A timer per direction, bled while its side is off; 0.15 us filters.
+     - A timer per direction, and short filters (tried).
      - loadpulse
-     - STATUS
+     - Open. The repair broke the fast_hot line step (Design failures 2.20).
 
 4 Runs
 ------

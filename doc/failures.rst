@@ -186,46 +186,46 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    but at fast_hot the drop across Rz crosses the band only about 0.6 us
    after the output passes 3.0 V, and the start-up reads 3.098 V.
 
-2.20 Boost late and spent around a 1 to 0.1 mA step (open at typical)
-   From the settled 1 mA state a 1 to 0.1 mA step left the output 43.0 mV
+2.20 Boost late and spent around a 1 to 0.1 mA step (open)
+   From the settled 1 mA state a 1 to 0.1 mA step leaves the output 43.0 mV
    (typical) and 46.5 mV (fast_hot) above its settled 0.1 mA level 5 us
-   later, and a 0.1 to 1 mA step 5 us after the fall had not settled 5.5 us
-   later (loadpulse bench, one corner each). The window read the drop
-   across Rz through 1 us filters, so the lowering step came 1.3 us after
-   the fall, and the single timer, spent by that step, re-armed only inside
-   the band, so the next rise got the linear path alone. Each direction now
-   has its own timer, which bleeds back in about 3 us whenever its side of
-   the window is off, and the filters are 0.15 us. Attempts on the recovery
-   at typical, each a hand-run pulse deck with the fall at 5 us:
+   later, and a 0.1 to 1 mA step 5 us after the fall has not settled 5.5 us
+   later (loadpulse bench, one corner each). The window reads the drop
+   across Rz through 1 us filters, so the lowering step comes 1.3 us after
+   the fall, and the single timer, spent by that step, re-arms only inside
+   the band, so the next rise gets the linear path alone. Attempts, each a
+   hand-run pulse deck with the fall at 5 us unless named:
 
-   - Filters cut to 0.24 us with timers per direction: the lowering step
-     came 1.0 us after the fall and the output was 36.2 mV above the level
-     at 5 us.
+   - Filters cut to 0.24 us with a timer per direction, bled whenever its
+     side is off: the lowering step came 1.0 us after the fall and the
+     output was 36.2 mV above the level at 5 us (typical). The second step
+     was met.
    - No filters, and the comparator tail doubled or quadrupled: the step
-     came 0.6 us after the fall, and the output was still 36.2 mV above,
+     came 0.6 us after the fall and the output was still 36.2 mV above,
      because the ring kept running at about 1 MHz on the proportional path
-     and the output fell at only 6 to 9 mV/us. Without filters the first
-     edge of a settled start fired a step, and at 0.1 mA the ripple
-     started steps both ways.
-   - A lowering step 1.45 times the raising one met the recovery (3.72 us)
-     but left Cz so low that the next 0.1 to 1 mA step sat 42 mV short.
-     A step 1.16 times as long, with the bottom tap raised, left the output
-     35.7 mV above.
+     and the output fell at only 6 to 9 mV/us. The first edge of a settled
+     start fired a step, and at 0.1 mA the ripple started steps both ways.
+   - A lowering step 1.45 times the raising one met the recovery at typical
+     (3.72 us) but left Cz so low that the next 0.1 to 1 mA step sat 42 mV
+     short.
+   - Timers per direction, 0.15 us filters, a lowering step 1.2 times the
+     raising one, the bottom tap raised to end that step near the ring's
+     restart at fast_hot (0.37 V), and turn-on ratios wider than the
+     turn-off ratio on each side (loadpulse bench): the second step was met
+     at typical and fast_hot (2.234 and 2.253 us), the recovery missed (42.8
+     and 42.5 mV above at 5 us), and the load step, regulation, start-up,
+     efficiency and stress rows held at the corners run one by one. The
+     whole run then found the fast_hot line step at 0 C unsettled (83 mV
+     still to come), so the design was not landed and stays on branch
+     boost-repair. With the lowering side turning on at 19/8 instead, that
+     design met the recovery at fast_hot (3.546 us) but one of ten mismatch
+     samples hunted at 0.5 mA, the two boosts taking turns every 2 us.
 
-   The recovery then needs the ring stopped while the error is well outside
-   the band, which the proportional path at gm Rz near 7 can't do at
-   typical, where the bottom clamp holds the ring at about 1 MHz. It stays
-   open at typical with that figure. At fast_hot the lowering step used to
-   run below the ring's restart (0.37 V), and the output then fell until the
-   raise boost fired, so the two boosts took turns at 0.1 mA. The bottom tap
-   is now raised so that the step ends near the restart, and the raise side
-   turns on at 39/8 and off at 19/8, so the 31 mV that the longer lowering
-   step leaves at typical does not start a raise. Hand-run decks of 20 us
-   at 0.1 mA after the fall showed no further boost at typical or fast_hot.
-   In the mismatch run at 0.5 mA one sample then hunted, a raise and a
-   lowering step taking turns every 2 us, because the window's own offset
-   put the lowering threshold near its operating point. The lowering side
-   now turns on at 31/8, and nine of ten samples settle.
+   The recovery needs the ring stopped while the error is far outside the
+   band, which the proportional path at gm Rz near 7 can't do at typical,
+   where the bottom clamp holds the ring at about 1 MHz, and a fixed step
+   that stops it leaves Cz short for the next rise. A lowering boost that
+   ends on the error is the next step.
 
 3 VCO and converter
 -------------------
