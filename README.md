@@ -35,7 +35,7 @@ The ports of `huia_top` are listed below.
 
 ## 3 Results
 
-Every figure below comes from the runs `signoff run signoff/mpvd.toml` (configuration mpvd) and `signoff run signoff/huia_core.toml` (configuration huia_core), in the run of `.ci/run` on a clean clone of this design (2079 s of wall time on 8 cores), at the corner named. The load-step figures hold for a step from the settled state. A 0.1 to 1 mA step 5 us after en rises, with the output already up, does not settle within 5 us. huia_core (power stage, drivers, level shifters and non-overlap generator) is drawn by `layout/huia_core.tcl` and extracted, so every mpvd row runs on the merged extracted netlist of the core with the controller on its schematic (source "extracted core"). At typical every built row holds except the mismatch run. At slow_cold the extracted core gives at most 0.893 mA into 3.0 V, so the 1 mA rows have no figure and the converter does not start; at fast_hot the start-up ends 13 mV over the band and a level shifter is over its rating. The loadpulse rows come from one-corner runs of that bench (`signoff sim`), and the recovery after a 1 to 0.1 mA step and the settling of the step after it are missed at every corner. `signoff/pending` lists each miss with its reason, and `doc/failures.rst` gives the causes.
+Every figure below comes from the runs `signoff run signoff/mpvd.toml` (configuration mpvd) and `signoff run signoff/huia_core.toml` (configuration huia_core), in the run of `.ci/run` on a clean clone of this design (2079 s of wall time on 8 cores), at the corner named. The load-step figures hold for a step from the settled state. A 0.1 to 1 mA step 5 us after en rises, with the output already up, does not settle within 5 us. huia_core (power stage, drivers, level shifters and non-overlap generator) is drawn by `layout/huia_core.tcl` and extracted, so every mpvd row runs on the merged extracted netlist of the core with the controller on its schematic (source "extracted core"). At typical every built row holds except the mismatch run, the recovery after a 1 to 0.1 mA step and the settling of the step that follows it. At slow_cold the extracted core gives at most 0.893 mA into 3.0 V, so the 1 mA rows have no figure and the converter does not start; at fast_hot the start-up ends 13 mV over the band and a level shifter is over its rating. The loadpulse rows come from one-corner runs of that bench (`signoff sim`), and the recovery after a 1 to 0.1 mA step and the settling of the step after it are missed at every corner. `signoff/pending` lists each miss with its reason, and `doc/failures.rst` gives the causes.
 
 | Figure (bench) | Limit | typical | slow_cold | fast_hot | Source |
 |----------------|-------|---------|-----------|----------|--------|
