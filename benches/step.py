@@ -47,7 +47,7 @@ def pulse_control(record, fall, stop):
     1437 s in its rerun). The limit here is twice the drift test's, which
     post_step.py applies to the record.
     """
-    limit = 2 * settle.RESIDUAL_V * settle.DIVIDER * settle.GM_AMP / settle.CZ
+    limit = 2 * settle.slope_limit()
     return f"""
 .control
 set xtrtol=7

@@ -39,13 +39,18 @@ def settled_residual(time, vcz, span, limit=RESIDUAL_V):
     return error
 
 
+def slope_limit(limit=RESIDUAL_V):
+    """Cz slope (V/s) that leaves `limit` of output error still to come."""
+    return limit * DIVIDER * GM_AMP / CZ
+
+
 def control(record, first, extend, rounds, span, vectors, limit=RESIDUAL_V, lets=()):
     """ngspice lines: run `first`, then extend by `extend` until Cz holds still, at most `rounds` times.
 
     lets are vector definitions written out with the record.
     """
     last = first + rounds * extend
-    slope_limit = limit * DIVIDER * GM_AMP / CZ
+    largest = slope_limit(limit)
     defined = "".join(f"let {line}\n" for line in lets)
     return f"""
 .control
@@ -62,7 +67,7 @@ while round < {rounds}
   meas tran cz_b avg v(xdut.xamp.vcz) from=$&tb to=$&tend
   let cz_slope = abs(cz_b - cz_a) / {span / 2:.4g}
   echo "settle: $&tend s, Cz moves $&cz_slope V/s"
-  if cz_slope < {slope_limit:.4g}
+  if cz_slope < {largest:.4g}
     break
   end
   let round = round + 1
