@@ -10,6 +10,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "lib"))
 import deck  # noqa: E402
 import initial  # noqa: E402
+import measure  # noqa: E402
 import post_step  # noqa: E402
 import settle  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -122,16 +123,39 @@ def pulse_decks(corner, supply):
 # error of up to 30 mV still to come is accepted there.
 LINE_RESIDUAL = 0.030
 
+# The tables hold each corner at its own temperature, and the row runs at
+# 0 and 85 C. Where the first pass of the settled run is still moving at its
+# end, it runs once more from the Cz that it ended at, with the same length
+# and drift test (at fast_hot and 0 C the table start lies 50 mV of vctrl low,
+# and a raise and a lowering boost step took up the whole first pass).
+def line_settled(vctrl):
+    return (sources(1.0, 1.0, vctrl, "1.0", "0.1", "pwl(0 0 1n 0 2n 1.0)")
+            + settle.control("settled", 8e-6, 2e-6, 2, 4e-6, VECTORS, LINE_RESIDUAL))
+
+
 def line_decks(corner, supply):
     low = initial.control_voltage(corner, 1.0, 0.1)
     high = initial.control_voltage(corner, 1.3, 0.1)
     print(f"info: start at vctrl {low:.4f} V (1.0 V) and {high:.4f} V (1.3 V)")
     return {
-        "settled": sources(1.0, 1.0, low, "1.0", "0.1", "pwl(0 0 1n 0 2n 1.0)")
-        + settle.control("settled", 8e-6, 2e-6, 2, 4e-6, VECTORS, LINE_RESIDUAL),
+        "settled": line_settled(low),
         "step": sources(1.15, 1.3, high, "pwl(0 1.3 1u 1.3 2u 1.0)", "0.1", "pwl(0 0 1n 0 2n 1.3 1u 1.3 2u 1.0)")
         + fixed("step", "7u"),
     }
+
+
+def line_second_pass(header, netlist, directory):
+    """Run the settled line deck once more where its first pass still moves; the first record is kept."""
+    record = directory / "settled.txt"
+    columns = measure.read_wrdata(record, post_step.NAMES)
+    start = settle.restart_point(columns["time"], columns["vcz"], 4e-6, limit=LINE_RESIDUAL)
+    if start is None:
+        return
+    record.rename(directory / "settled.first.txt")
+    print(f"info: the settled run is still moving at its end; second pass from Cz {start:.4f} V, "
+          "the first record kept as settled.first.txt")
+    text = deck.compose("line step, settled, second pass", header, netlist, line_settled(start), settled=True)
+    deck.run("settled.again", text, directory)
 
 
 def main(argv=None):
@@ -151,6 +175,8 @@ def main(argv=None):
             # The step is judged against the settled run's final value, so it
             # is started only once the settled run has given one.
             deck.run("settled", texts["settled"], directory)
+            if arguments.kind == "line":
+                line_second_pass(header, netlist, directory)
             deck.run("step", texts["step"], directory)
     except (MeasureError, KeyError, ValueError) as error:
         print(f"error: {error}")

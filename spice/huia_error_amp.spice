@@ -46,10 +46,14 @@ XRC   vgate  vbuf   cap_cmim w=20u l=20u
 * unit alone grows faster than n Vt over the corners, because it also follows
 * vdd, and the blend keeps the offsets close to n Vt. Move a tap by its
 * length (about 0.5 mV/um at 1 uA).
+* The bottom tap (0.32 V at typical, 0.27 V at fast_hot) ends a lowering
+* boost near the ring's restart at fast_hot, where 0.1 mA needs less clock
+* than the ring gives. A step that went further left the output falling with
+* the ring stopped until the raise boost fired, and the two then took turns.
 XPL0  top    pref   vdd    vdd    sg13_lv_pmos w=2u   l=4u   m=2
 XPL1  top    vgate  vdd    vdd    sg13_lv_pmos w=2u   l=4u   m=2
 XRL2  top    vbuf   gnd    rppd   w=0.5u l=230u
-XRL1  vbuf   low    gnd    rppd   w=0.5u l=645u
+XRL1  vbuf   low    gnd    rppd   w=0.5u l=564u
 XNL0  low    ibias  gnd    gnd    sg13_lv_nmos w=1u   l=4u
 XNL1  low    lref   gnd    gnd    sg13_lv_nmos w=2u   l=4u
 XPL2  lref   vgate  vdd    vdd    sg13_lv_pmos w=2u   l=4u   m=2
@@ -172,7 +176,8 @@ XHS5  seenb  seen   gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
 
 * done: the first step after the flag has ended (timer tripped)
 XDN0  done   flagb  gnd    gnd    sg13_lv_nmos w=0.3u l=0.5u
-XDN1  done   armed  sset   vdd    sg13_lv_pmos w=0.3u l=0.13u
+XDN1  done   armedu sset   vdd    sg13_lv_pmos w=0.3u l=0.13u
+XDN3  done   armedd sset   vdd    sg13_lv_pmos w=0.3u l=0.13u
 XDN2  done   en     sset   vdd    sg13_lv_pmos w=0.3u l=0.13u
 XCD   done   gnd    cap_cmim w=6u l=6u
 
@@ -196,11 +201,13 @@ XAR5  arm    armb   gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
 * current, so the band is centred on the loop's operating point whatever the
 * input offsets. Both ends are filtered alike, because a boost moves vcz at
 * about 0.7 V/us and a lag on one end alone would read as an error.
-* 2 MOhm and 0.5 pF average over about one packet at 0.1 mA
+* 2 MOhm and 0.04 pF, about 0.15 us, pass the start of a load step and
+* take out the first edge of a settled start. With 1 us filters the lowering
+* step came 1.3 us after a 1 to 0.1 mA step, too late to recover in 5 us.
 XRF1  vctrl  vcf    gnd    rhigh  w=0.5u l=616u
-XCF1  vcf    gnd    cap_cmim w=18u l=18u
+XCF1  vcf    gnd    cap_cmim w=5u  l=5u
 XRF2  vcz    vzf    gnd    rhigh  w=0.5u l=616u
-XCF2  vzf    gnd    cap_cmim w=18u l=18u
+XCF2  vzf    gnd    cap_cmim w=5u  l=5u
 * After the flag both filters are bypassed until the first boost step has
 * ended. At the end of the start-up climb vctrl falls off the top clamp
 * faster than 0.2 V/us, and a filtered vcf held the lower step back by about
@@ -214,8 +221,15 @@ XFS2  vzf    done   vcz    vdd    sg13_lv_pmos w=1u   l=0.5u
 * ------------------------------------------------------------------------------
 * Each side compares one branch current with 19/8 of the other. In weak
 * inversion that ratio is n Vt ln(19/8), about 28 mV across Rz or 4 mV at
-* vfb with gm Rz near 7, which is the band. The sinks are sg13_hv for their
-* output resistance, since an sg13_lv sink moves too far across the swing.
+* vfb with gm Rz near 7, which is the band. A side turns on only at a wider
+* ratio and off again at 19/8: the raise side at 39/8 (about 50 mV across Rz
+* or 35 mV at vout) and the lowering side at 31/8 (about 31 mV at vout).
+* After a 1 to 0.1 mA step the lowering step leaves the output up to 31 mV
+* low while Cz creeps back, and a raise from there overshot and set off the
+* lowering boost again. Without the lowering side's margin, the window's own
+* offset in one of ten mismatch samples let the two boosts take turns at
+* 0.5 mA. The sinks are sg13_hv for their output resistance,
+* since an sg13_lv sink moves too far across the swing.
 * They are 1/2 um because the gate load of 2/4 um sinks on qonen and qtwon
 * held the window about 0.3 us behind the error.
 XQT0  qtail  ibias  gnd    gnd    sg13_lv_nmos w=1u   l=4u
@@ -230,9 +244,13 @@ XQD2  qtwon  qtwon  gnd    gnd    sg13_hv_nmos w=1u   l=2u   m=8
 * raise: vctrl above vcz
 XQU1  rise   qtwo   vdd    vdd    sg13_lv_pmos w=2u   l=4u
 XQU2  rise   qonen  gnd    gnd    sg13_hv_nmos w=1u   l=2u   m=19
+XQU3  rise   qonen  hysu   gnd    sg13_hv_nmos w=1u   l=2u   m=20
+XQU4  hysu   riseb  gnd    gnd    sg13_lv_nmos w=1u   l=0.13u
 * lower: vctrl below vcz
 XQW1  fall   qone   vdd    vdd    sg13_lv_pmos w=2u   l=4u
 XQW2  fall   qtwon  gnd    gnd    sg13_hv_nmos w=1u   l=2u   m=19
+XQW3  fall   qtwon  hysd   gnd    sg13_hv_nmos w=1u   l=2u   m=12
+XQW4  hysd   fallb  gnd    gnd    sg13_lv_nmos w=1u   l=0.13u
 
 * ------------------------------------------------------------------------------
 * Boost logic
@@ -246,13 +264,6 @@ XIR0  raise  riseb  vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
 XIR1  raise  riseb  gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
 XIL0  lower  fallb  vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
 XIL1  lower  fallb  gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
-* outside the band: any = raise or lower, inband = not any
-XAO0  any    riseb  vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
-XAO1  any    fallb  vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
-XAO2  any    riseb  anyst  gnd    sg13_lv_nmos w=0.3u l=0.13u
-XAO3  anyst  fallb  gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
-XAI0  inband any    vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
-XAI1  inband any    gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
 
 * ------------------------------------------------------------------------------
 * Boost step limit
@@ -260,52 +271,77 @@ XAI1  inband any    gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
 * A constant boost hunts at 0.1 mA: the output can fall only at Iload/Cout
 * (13 mV/us), so the boost winds vctrl far past its target before the averaged
 * error turns, and the opposite boost then fires. Each boost event is therefore
-* a single step of about a decade of clock. The timer charges Ct while the
-* error is outside the band and cuts the boost when it reaches vthr, and it
-* only bleeds back (about 9 us for a full step) while the error is inside the
-* band. Step = (Iboost/Icharge) (Ct/Cz) vthr. Iboost and Icharge both come
-* from vgate, and vthr is mostly a bias unit current on rppd, so the step
+* a single step of about a decade of clock. Each direction has a timer, which
+* charges Ct while its side of the window is on and cuts the boost when it
+* reaches vthr. Step = (Iboost/Icharge) (Ct/Cz) vthr. Iboost and Icharge both
+* come from vgate, and vthr is mostly a bias unit current on rppd, so the step
 * grows with n Vt as the VCO's volts per e-fold (Vk) do over the corners.
 * Move it by Ct.
+* A timer bleeds back (about 3 us for a full step) whenever its own side is
+* off, so a step one way leaves the other armed. A single timer that bled only
+* inside the band left the boost spent for up to 15 us after a step, while Cz
+* crept to the band, and the next load step got the linear path alone.
+* The lowering step is 20 % longer than the raising one. After a 1 to 0.1 mA
+* step the proportional path alone lets the ring run, and the output then
+* falls at only 6 to 9 mV/us near the band.
 * The timer charges only on a side whose tap is still free. While Cz rests on
 * the top tap after start-up the output climbs with the error outside the
 * band for microseconds, and a timer run out by then left no boost to stop
 * the overshoot.
 XTI0  chsrc  vgate  vdd    vdd    sg13_lv_pmos w=2u   l=4u   m=4
-XTI9  chon   armedb chsrc  vdd    sg13_lv_pmos w=0.3u l=0.13u
-XTI1  timer  riseb  chup   vdd    sg13_lv_pmos w=0.3u l=0.13u
-XTI6  chup   topheld chon  vdd    sg13_lv_pmos w=0.3u l=0.13u
-XTI7  timer  fallb  chdn   vdd    sg13_lv_pmos w=0.3u l=0.13u
-XTI8  chdn   botheld chon  vdd    sg13_lv_pmos w=0.3u l=0.13u
-XTI2  timer  inband bleed  gnd    sg13_lv_nmos w=0.3u l=0.13u
-XTI3  bleed  ibias  gnd    gnd    sg13_lv_nmos w=0.3u l=20u
-XTI4  timer  armb   gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
-XCT   timer  gnd    cap_cmim w=26u l=26u
+XTU9   chonu   armedbu chsrc   vdd     sg13_lv_pmos w=0.3u  l=0.13u
+XTU6   chup    topheld chonu   vdd     sg13_lv_pmos w=0.3u  l=0.13u
+XTU1   timeru  riseb   chup    vdd     sg13_lv_pmos w=0.3u  l=0.13u
+XTV9   chond   armedbd chsrc   vdd     sg13_lv_pmos w=0.3u  l=0.13u
+XTV8   chdn    botheld chond   vdd     sg13_lv_pmos w=0.3u  l=0.13u
+XTV7   timerd  fallb   chdn    vdd     sg13_lv_pmos w=0.3u  l=0.13u
+XTU2   timeru  riseb   bleedu  gnd     sg13_lv_nmos w=0.3u  l=0.13u
+XTU3   bleedu  ibias   gnd     gnd     sg13_lv_nmos w=0.3u  l=7.5u
+XTV2   timerd  fallb   bleedd  gnd     sg13_lv_nmos w=0.3u  l=0.13u
+XTV3   bleedd  ibias   gnd     gnd     sg13_lv_nmos w=0.3u  l=7.5u
+XTU4   timeru  armb    gnd     gnd     sg13_lv_nmos w=0.3u  l=0.13u
+XTV4   timerd  armb    gnd     gnd     sg13_lv_nmos w=0.3u  l=0.13u
+XCTU   timeru  gnd     cap_cmim w=25.5u l=25.5u
+XCTD   timerd  gnd     cap_cmim w=28u   l=28u
 
-* vthr, 1.25 uA on 187 kOhm while armed and 1 uA once spent. The charge
-* stops when the timer trips, so the 20 % drop keeps a resting timer clear
-* of the threshold against leakage. Three fifths of the current come from
-* the bias unit and two fifths from vgate, because the unit alone spreads
-* the step 2.3 times over the corners against 1.5 times for Vk.
-XTR0  vthr   pref   vdd    vdd    sg13_lv_pmos w=2u   l=4u   m=2
-XTR3  vthr   vgate  vdd    vdd    sg13_lv_pmos w=2u   l=4u   m=2
-XTR1  thadd  pref   vdd    vdd    sg13_lv_pmos w=2u   l=4u
-XTR2  vthr   armedb thadd  vdd    sg13_lv_pmos w=0.3u l=0.13u
-XTRR  vthr   gnd    gnd    rppd   w=0.5u l=364u
+* Thresholds, 1.25 uA on 187 kOhm while armed and 1 uA once spent. The
+* charge stops when the timer trips, so the 20 % drop keeps a resting timer
+* clear of the threshold against leakage. Three fifths of the current come
+* from the bias unit and two fifths from vgate, because the unit alone
+* spreads the step 2.3 times over the corners against 1.5 times for Vk.
+XTR0u  vthru   pref    vdd     vdd     sg13_lv_pmos w=2u    l=4u    m=2
+XTR3u  vthru   vgate   vdd     vdd     sg13_lv_pmos w=2u    l=4u    m=2
+XTR1u  thaddu  pref    vdd     vdd     sg13_lv_pmos w=2u    l=4u
+XTR2u  vthru   armedbu thaddu  vdd     sg13_lv_pmos w=0.3u  l=0.13u
+XTRRu  vthru   gnd     gnd     rppd         w=0.5u  l=364u
+XTC0u  ctailu  pref    vdd     vdd     sg13_lv_pmos w=2u    l=4u    m=2
+XTC1u  coneu   timeru  ctailu  vdd     sg13_lv_pmos w=4u    l=1u
+XTC2u  ctwou   vthru   ctailu  vdd     sg13_lv_pmos w=4u    l=1u
+XTC3u  coneu   coneu   gnd     gnd     sg13_lv_nmos w=1u    l=2u
+XTC4u  ctwou   coneu   gnd     gnd     sg13_lv_nmos w=1u    l=2u
+XTD0u  armedu  ctwou   gnd     gnd     sg13_lv_nmos w=0.3u  l=2u
+XTD1u  armedu  pref    vdd     vdd     sg13_lv_pmos w=0.4u  l=4u
+XTD2u  armedbu armedu  vdd     vdd     sg13_lv_pmos w=0.3u  l=0.13u
+XTD3u  armedbu armedu  gnd     gnd     sg13_lv_nmos w=0.3u  l=0.13u
+XTD4u  liveu   armedbu vdd     vdd     sg13_lv_pmos w=0.3u  l=0.13u
+XTD5u  liveu   armedbu gnd     gnd     sg13_lv_nmos w=0.3u  l=0.13u
 
-* threshold comparator, PMOS pair for the low timer voltage
-XTC0  ctail  pref   vdd    vdd    sg13_lv_pmos w=2u   l=4u   m=2
-XTC1  cone   timer  ctail  vdd    sg13_lv_pmos w=4u   l=1u
-XTC2  ctwo   vthr   ctail  vdd    sg13_lv_pmos w=4u   l=1u
-XTC3  cone   cone   gnd    gnd    sg13_lv_nmos w=1u   l=2u
-XTC4  ctwo   cone   gnd    gnd    sg13_lv_nmos w=1u   l=2u
-* gain stage, 50 nA load
-XTD0  armed  ctwo   gnd    gnd    sg13_lv_nmos w=0.3u l=2u
-XTD1  armed  pref   vdd    vdd    sg13_lv_pmos w=0.4u l=4u
-XTD2  armedb armed  vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
-XTD3  armedb armed  gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
-XTD4  live   armedb vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
-XTD5  live   armedb gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
+XTR0d  vthrd   pref    vdd     vdd     sg13_lv_pmos w=2u    l=4u    m=2
+XTR3d  vthrd   vgate   vdd     vdd     sg13_lv_pmos w=2u    l=4u    m=2
+XTR1d  thaddd  pref    vdd     vdd     sg13_lv_pmos w=2u    l=4u
+XTR2d  vthrd   armedbd thaddd  vdd     sg13_lv_pmos w=0.3u  l=0.13u
+XTRRd  vthrd   gnd     gnd     rppd         w=0.5u  l=364u
+XTC0d  ctaild  pref    vdd     vdd     sg13_lv_pmos w=2u    l=4u    m=2
+XTC1d  coned   timerd  ctaild  vdd     sg13_lv_pmos w=4u    l=1u
+XTC2d  ctwod   vthrd   ctaild  vdd     sg13_lv_pmos w=4u    l=1u
+XTC3d  coned   coned   gnd     gnd     sg13_lv_nmos w=1u    l=2u
+XTC4d  ctwod   coned   gnd     gnd     sg13_lv_nmos w=1u    l=2u
+XTD0d  armedd  ctwod   gnd     gnd     sg13_lv_nmos w=0.3u  l=2u
+XTD1d  armedd  pref    vdd     vdd     sg13_lv_pmos w=0.4u  l=4u
+XTD2d  armedbd armedd  vdd     vdd     sg13_lv_pmos w=0.3u  l=0.13u
+XTD3d  armedbd armedd  gnd     gnd     sg13_lv_nmos w=0.3u  l=0.13u
+XTD4d  lived   armedbd vdd     vdd     sg13_lv_pmos w=0.3u  l=0.13u
+XTD5d  lived   armedbd gnd     gnd     sg13_lv_nmos w=0.3u  l=0.13u
 
 * Cz is compared with each tap, and a boost toward a tap stops once Cz comes
 * near it. Reading Cz rather than the clamps keeps the boost live while the
@@ -331,20 +367,20 @@ XYI1  botheld botfree gnd  gnd    sg13_lv_nmos w=0.3u l=0.13u
 
 * fire up: nand4(raise, live, arm, topfree) drives the PMOS switch
 XFU0  fireub raise  vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
-XFU1  fireub live   vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
+XFU1  fireub liveu  vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
 XFU2  fireub arm    vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
 XFU6  fireub topfree vdd   vdd    sg13_lv_pmos w=0.3u l=0.13u
 XFU3  fireub raise  fu1    gnd    sg13_lv_nmos w=0.6u l=0.13u
-XFU4  fu1    live   fu2    gnd    sg13_lv_nmos w=0.6u l=0.13u
+XFU4  fu1    liveu  fu2    gnd    sg13_lv_nmos w=0.6u l=0.13u
 XFU5  fu2    arm    fu3    gnd    sg13_lv_nmos w=0.6u l=0.13u
 XFU7  fu3    topfree gnd   gnd    sg13_lv_nmos w=0.6u l=0.13u
 * fire down: and4(lower, live, arm, botfree) drives the NMOS switch
 XFD0  firedb lower  vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
-XFD1  firedb live   vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
+XFD1  firedb lived  vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
 XFD2  firedb arm    vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
 XFD8  firedb botfree vdd   vdd    sg13_lv_pmos w=0.3u l=0.13u
 XFD3  firedb lower  fd1    gnd    sg13_lv_nmos w=0.6u l=0.13u
-XFD4  fd1    live   fd2    gnd    sg13_lv_nmos w=0.6u l=0.13u
+XFD4  fd1    lived  fd2    gnd    sg13_lv_nmos w=0.6u l=0.13u
 XFD5  fd2    arm    fd3    gnd    sg13_lv_nmos w=0.6u l=0.13u
 XFD9  fd3    botfree gnd   gnd    sg13_lv_nmos w=0.6u l=0.13u
 XFD6  fired  firedb vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u

@@ -48,6 +48,33 @@ def test_residual_of_a_short_record_fails():
         settle.residual(time, np.full_like(time, 0.5), 1e-6)
 
 
+def test_restart_point_of_a_still_run_is_none():
+    time = np.linspace(0.0, 4e-6, 4001)
+    assert settle.restart_point(time, np.full_like(time, 0.43), 2e-6) is None
+
+
+def test_restart_point_is_where_cz_ended_after_a_step():
+    # a lowering step from 0.54 to 0.43 V at 3.5 us: the second pass starts
+    # at 0.43 V, not at a mean across the step (0.485 V over the last 1 us)
+    time = np.linspace(0.0, 4e-6, 4001)
+    vcz = np.where(time < 3.5e-6, 0.54, 0.43)
+    assert settle.restart_point(time, vcz, 2e-6) == pytest.approx(0.43, abs=1e-6)
+
+
+def test_restart_point_follows_either_direction():
+    time = np.linspace(0.0, 4e-6, 4001)
+    rising = settle.restart_point(time, 0.40 + 2e4 * time, 2e-6)
+    falling = settle.restart_point(time, 0.56 - 2e4 * time, 2e-6)
+    assert rising == pytest.approx(0.40 + 2e4 * (4e-6 - 0.1e-6), abs=1e-5)
+    assert falling == pytest.approx(0.56 - 2e4 * (4e-6 - 0.1e-6), abs=1e-5)
+
+
+def test_restart_point_of_a_short_record_fails():
+    time = np.linspace(0.0, 0.5e-6, 501)
+    with pytest.raises(MeasureError):
+        settle.restart_point(time, np.full_like(time, 0.5), 2e-6)
+
+
 def test_settled_window_refuses_a_drifting_run():
     time, clk = clock(50e-9, 4e-6)
     columns = {"time": time, "clk": clk, "vcz": 0.5 + 1e4 * time}

@@ -44,6 +44,20 @@ def slope_limit(limit=RESIDUAL_V):
     return limit * DIVIDER * GM_AMP / CZ
 
 
+def restart_point(time, vcz, span, tail=0.2e-6, limit=RESIDUAL_V):
+    """Cz to start a second pass from, or None where the first pass has settled.
+
+    The start is Cz at the end of the record, the mean of its last `tail`,
+    since a mean over a whole packet at 0.1 mA (about 2 us) would reach back
+    across a boost step. It is only a start: the second pass has to pass the
+    same drift test.
+    """
+    error, _ = residual(time, vcz, span)
+    if abs(error) <= limit:
+        return None
+    return measure.window_mean(time, vcz, time[-1] - tail, time[-1])
+
+
 def control(record, first, extend, rounds, span, vectors, limit=RESIDUAL_V, lets=()):
     """ngspice lines: run `first`, then extend by `extend` until Cz holds still, at most `rounds` times.
 
