@@ -64,6 +64,17 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    of the circuit under test. The benches now refuse to start without the
    image and fail a run whose log holds either of d_cosim's warnings.
 
+1.7 Settled line-step run still moving at 0 C
+   The line step runs at 0 and 85 C at every corner, from start tables
+   made at each corner's own temperature. At fast_hot and 0 C the table
+   start lay about 50 mV of vctrl below the settled point, so a raise and
+   a lowering boost step took up the settled run's 12 us, and the drift
+   test ended it with 83 mV of output error still to come (boost design of
+   2.20). The former amplifier made the same two steps in that run and
+   passed because its second step came about 5 us before the end. The
+   settled run now runs once more from the Cz that its first pass ended
+   at, with the same length and drift test, and keeps both records.
+
 2 Error amplifier, bias and supervisor
 --------------------------------------
 
@@ -186,20 +197,35 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    but at fast_hot the drop across Rz crosses the band only about 0.6 us
    after the output passes 3.0 V, and the start-up reads 3.098 V.
 
-2.20 Boost late and spent around a 1 to 0.1 mA step (open)
-   From the settled 1 mA state a 1 to 0.1 mA step leaves the output 43.0 mV
+2.20 Boost late and spent around a 1 to 0.1 mA step (open for the recovery)
+   From the settled 1 mA state a 1 to 0.1 mA step left the output 43.0 mV
    (typical) and 46.5 mV (fast_hot) above its settled 0.1 mA level 5 us
-   later, and a 0.1 to 1 mA step 5 us after the fall has not settled 5.5 us
-   later (loadpulse bench, one corner each). The window reads the drop
-   across Rz through 1 us filters, so the lowering step comes 1.3 us after
-   the fall, and the single timer, spent by that step, re-arms only inside
-   the band, so the next rise gets the linear path alone. Attempts, each a
-   hand-run pulse deck with the fall at 5 us unless named:
+   later, and a 0.1 to 1 mA step 5 us after the fall had not settled 5.5 us
+   later (loadpulse bench, one corner each). The window read the drop
+   across Rz through 1 us filters, so the lowering step came 1.3 us after
+   the fall, and the single timer, spent by that step, re-armed only inside
+   the band, so the next rise got the linear path alone.
 
-   - Filters cut to 0.24 us with a timer per direction, bled whenever its
-     side is off: the lowering step came 1.0 us after the fall and the
-     output was 36.2 mV above the level at 5 us (typical). The second step
-     was met.
+   Repair: each direction has its own timer, bled whenever its side of the
+   window is off; the filters are 0.15 us; the lowering step is 1.2 times
+   the raising one; the bottom tap is raised so that a lowering step ends
+   near the ring's restart at fast_hot; and each side turns on at a wider
+   ratio than it turns off (raise 39/8, lower 31/8, both off at 19/8).
+   In the clean-clone run the step 5 us after the fall settles in 2.234 us
+   (typical) and 2.253 us (fast_hot), with 187.4 and 214.6 mV of droop,
+   but the output is still 42.8 and 42.5 mV above the 0.1 mA level when
+   the load rises: the lowering step comes about 1 us after the fall, when
+   the output is already about 75 mV above (hand-run deck at typical). In
+   the same run the fast_hot start-up lands inside the band (3.0603 V) and
+   nine of ten mismatch samples give a figure.
+
+   Attempts on the recovery, each a hand-run pulse deck with the fall at
+   4 or 5 us unless a bench is named (peaks and times against the settled
+   0.1 mA level, read from the output itself):
+
+   - Filters cut to 0.24 us with a timer per direction: the lowering step
+     came 1.0 us after the fall and the output was 36.2 mV above the level
+     at 5 us (typical). The second step was met.
    - No filters, and the comparator tail doubled or quadrupled: the step
      came 0.6 us after the fall and the output was still 36.2 mV above,
      because the ring kept running at about 1 MHz on the proportional path
@@ -208,24 +234,41 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    - A lowering step 1.45 times the raising one met the recovery at typical
      (3.72 us) but left Cz so low that the next 0.1 to 1 mA step sat 42 mV
      short.
-   - Timers per direction, 0.15 us filters, a lowering step 1.2 times the
-     raising one, the bottom tap raised to end that step near the ring's
-     restart at fast_hot (0.37 V), and turn-on ratios wider than the
-     turn-off ratio on each side (loadpulse bench): the second step was met
-     at typical and fast_hot (2.234 and 2.253 us), the recovery missed (42.8
-     and 42.5 mV above at 5 us), and the load step, regulation, start-up,
-     efficiency and stress rows held at the corners run one by one. The
-     whole run then found the fast_hot line step at 0 C unsettled (83 mV
-     still to come), so the design was not landed and stays on branch
-     boost-repair. With the lowering side turning on at 19/8 instead, that
-     design met the recovery at fast_hot (3.546 us) but one of ten mismatch
+   - The repaired design with the lowering side turning on at 19/8: the
+     recovery was met at fast_hot (3.546 us), but one of ten mismatch
      samples hunted at 0.5 mA, the two boosts taking turns every 2 us.
+   - The clamp on vctrl split from the tap that ends the lowering step and
+     set 50 mV lower: the ring stopped after one more edge, but the peak
+     was 84 mV and the output still 44 mV above at 5 us (typical).
+   - An overvoltage stop: a comparator of vfb against vref at 6/5 of a
+     weak-inversion pair current (about 33 mV at vout) pulled vctrl onto a
+     floor clamp 0.1 V below that tap and halted the ring. The peak fell to
+     60 mV (typical) and 68 mV (fast_hot), and the output stayed within
+     30 mV from 4.3 and 3.6 us after the fall; one late edge at typical set
+     the first. In the regulation bench four of ten mismatch samples gave
+     no figure at 0.5 mA (two hunting, one still moving, one stopped in
+     ngspice): the amplifier's offsets (the samples read 2.95 to 3.02 V)
+     put the threshold near the operating point, and each stop set off a
+     lowering step through the window. At 13/10 and 7/5 (about 47 and
+     60 mV) the peaks were 78 mV (typical) and 92 mV (fast_hot) at either
+     ratio, and fast_hot was 43 mV above at 5 us; these were not run with
+     mismatch.
+   - The stop reading the amplifier's own current, across 250 kOhm in
+     series with its output, on at 16/8 and off at 12/8: 4.3 us at
+     typical, but at fast_hot the stop fired at the start of the settled
+     runs, the 0.1 mA level fell from 3.0004 to 2.9819 V and the pulse run
+     was not settled at the fall, and three of ten mismatch samples failed
+     (loadpulse and regulation benches). With 500 kOhm and the window
+     reading the same resistor, the amplifier's output stage left
+     saturation with vctrl on the floor and the stop chattered.
 
-   The recovery needs the ring stopped while the error is far outside the
-   band, which the proportional path at gm Rz near 7 can't do at typical,
-   where the bottom clamp holds the ring at about 1 MHz, and a fixed step
-   that stops it leaves Cz short for the next rise. A lowering boost that
-   ends on the error is the next step.
+   From a peak of 55 to 85 mV, which the pump builds in the 0.5 to 1 us
+   before any detector at a 30 mV threshold can stop the ring, the output
+   falls at no more than Iload/Cout (13 mV/us), and one late edge adds
+   about 20 mV. A stop fast enough for 5 us has to be referenced to the
+   loop's operating point and kept from setting off the lowering step by
+   its own pull on vctrl; none of the designs above did both, so the row
+   stays open.
 
 3 VCO and converter
 -------------------
@@ -448,22 +491,23 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    The large pull-down's gate-drain coupling kicks the low output to about
    -0.3 V, so the latch PMOS sees 3.43 to 3.50 V gate to drain, 4 to 6 %
    over its rating, and the S3 driver's first PMOS 3.34 V. On the extracted
-   core the stress bench's worst sg13_hv figure is 3.648 V gate to drain on
-   a latch PMOS of the D shifter in the fast_hot re-enable.
+   core, before the boost repair of 2.20, the stress bench's worst sg13_hv
+   figure was 3.648 V gate to drain on a latch PMOS of the D shifter in the
+   fast_hot re-enable; since then S8 is the worst device (4.21).
 
 4.21 S8 over its rating in the fast_hot start-up (open)
    The stress bench's start-up at 1 mA and 1.3 V gives 3.603 V from S8's
    drain to source, against 3.3 V, while the output is still low. The
    cause is not analysed yet. The S8 gate bias acts on x2t against vout,
-   and in start-up vout lags far behind x2t. On the extracted core the
-   stress bench names the D level shifter as its worst device (4.20), so
-   S8's own peak there is not printed.
+   and in start-up vout lags far behind x2t. On the extracted core, with
+   the boost repair of 2.20, the stress bench names S8 as its worst device:
+   3.638 V from drain to source in the fast_hot start-up.
 
 4.22 vhi charged through a switch's well at start-up (open)
    The stress bench's junction figure reads 1.605 V of forward bias from
    XMC1's source (x1t) to its well (vhi) in the fast_hot start-up. While
    vhi is still low, x1t rises to about two inputs and the body diode of
-   XMC1 charges vhi, which in silicon injects into the substrate (1.578 V
+   XMC1 charges vhi, which in silicon injects into the substrate (1.579 V
    on the extracted core). A
    start-up path of its own from x1t to vhi, drawn as a diode-connected
    device, is the next step.

@@ -46,7 +46,7 @@ XRC   vgate  vbuf   cap_cmim w=20u l=20u
 * unit alone grows faster than n Vt over the corners, because it also follows
 * vdd, and the blend keeps the offsets close to n Vt. Move a tap by its
 * length (about 0.5 mV/um at 1 uA).
-* The bottom tap (0.32 V at typical, 0.27 V at fast_hot) ends a lowering
+* The bottom tap (0.33 V at typical, 0.29 V at fast_hot) ends a lowering
 * boost near the ring's restart at fast_hot, where 0.1 mA needs less clock
 * than the ring gives. A step that went further left the output falling with
 * the ring stopped until the raise boost fired, and the two then took turns.
@@ -202,8 +202,7 @@ XAR5  arm    armb   gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
 * input offsets. Both ends are filtered alike, because a boost moves vcz at
 * about 0.7 V/us and a lag on one end alone would read as an error.
 * 2 MOhm and 0.04 pF, about 0.15 us, pass the start of a load step and
-* take out the first edge of a settled start. With 1 us filters the lowering
-* step came 1.3 us after a 1 to 0.1 mA step, too late to recover in 5 us.
+* take out the first edge of a settled start.
 XRF1  vctrl  vcf    gnd    rhigh  w=0.5u l=616u
 XCF1  vcf    gnd    cap_cmim w=5u  l=5u
 XRF2  vcz    vzf    gnd    rhigh  w=0.5u l=616u

@@ -35,26 +35,26 @@ The ports of `huia_top` are listed below.
 
 ## 3 Results
 
-Every figure below comes from the runs `signoff run signoff/mpvd.toml` (configuration mpvd) and `signoff run signoff/huia_core.toml` (configuration huia_core), in the run of `.ci/run` on a clean clone of this design (2079 s of wall time on 8 cores), at the corner named. The load-step figures hold for a step from the settled state. A 0.1 to 1 mA step 5 us after en rises, with the output already up, does not settle within 5 us. huia_core (power stage, drivers, level shifters and non-overlap generator) is drawn by `layout/huia_core.tcl` and extracted, so every mpvd row runs on the merged extracted netlist of the core with the controller on its schematic (source "extracted core"). At typical every built row holds except the mismatch run, the recovery after a 1 to 0.1 mA step and the settling of the step that follows it. At slow_cold the extracted core gives at most 0.893 mA into 3.0 V, so the 1 mA rows have no figure and the converter does not start; at fast_hot the start-up ends 13 mV over the band and a level shifter is over its rating. The loadpulse rows come from one-corner runs of that bench (`signoff sim`), and the recovery after a 1 to 0.1 mA step and the settling of the step after it are missed at every corner. `signoff/pending` lists each miss with its reason, and `doc/failures.rst` gives the causes.
+Every figure below comes from the runs `signoff run signoff/mpvd.toml` (configuration mpvd) and `signoff run signoff/huia_core.toml` (configuration huia_core), in the run of `.ci/run` on a clean clone of this design (2058 s of wall time on 8 cores), at the corner named. The load-step figures hold for a step from the settled state. A 0.1 to 1 mA step 5 us after en rises, with the output already up, does not settle within 5 us. huia_core (power stage, drivers, level shifters and non-overlap generator) is drawn by `layout/huia_core.tcl` and extracted, so every mpvd row runs on the merged extracted netlist of the core with the controller on its schematic (source "extracted core"). At typical every built row holds except the mismatch run (one sample of ten still moving) and the recovery after a 1 to 0.1 mA step, which is missed at every corner. At slow_cold the extracted core gives at most 0.893 mA into 3.0 V, so the 1 mA rows have no figure and the converter does not start; at fast_hot the power stage's S8 is over its rating in the start-up. `signoff/pending` lists each miss with its reason, and `doc/failures.rst` gives the causes.
 
 | Figure (bench) | Limit | typical | slow_cold | fast_hot | Source |
 |----------------|-------|---------|-----------|----------|--------|
-| Output at 1 mA after the load step (loadstep) | 2.91 to 3.09 V | 3.0085 V | no figure, the run stops, missed | 2.9983 V | extracted core |
-| Droop, 0.1 to 1 mA (loadstep) | at most 300 mV | 113.2 mV | no figure, missed | 158.9 mV | extracted core |
-| Settling within 30 mV (loadstep) | at most 5 us | 1.838 us | no figure, missed | 1.86 us | extracted core |
-| Ripple at 1 mA (loadstep) | at most 50 mV | 23.15 mV | no figure, missed | 31.43 mV | extracted core |
-| Recovery within 30 mV after a 1 to 0.1 mA step from the settled 1 mA state (loadpulse) | at most 5 us | not within 5 us (43.0 mV above the 0.1 mA level at 5 us), missed | no figure, missed | not within 5 us (46.5 mV above at 5 us), missed | extracted core, one-corner run |
-| Droop, 0.1 to 1 mA 5 us after that step (loadpulse) | at most 300 mV | 216.4 mV | no figure, missed | 284.3 mV | extracted core, one-corner run |
-| Settling within 30 mV after that step (loadpulse) | at most 5 us | more than 5.5 us, missed | no figure, missed | more than 5.5 us, missed | extracted core, one-corner run |
-| Start-up output at 0.5 mA (startup) | 2.91 to 3.09 V | 3.0673 V | no start-up (0.632 V at 12 us), missed | 3.1032 V, missed | extracted core |
-| Output at 0.5 mA (regulation) | 2.91 to 3.09 V | 2.9996 V | 2.9975 V | 2.9878 V | extracted core |
-| Output at 0.5 mA, ten mismatch samples (regulation) | 2.91 to 3.09 V | seven samples 2.9519 to 3.0205 V, three still moving at the end of their run, missed |  |  | extracted core |
-| Efficiency at 1 mA, 1.1 V (efficiency) | at least 45 % | 53.83 % | 53.42 % | 53.44 % | extracted core |
+| Output at 1 mA after the load step (loadstep) | 2.91 to 3.09 V | 3.005 V | no figure, the run stops, missed | 2.9944 V | extracted core |
+| Droop, 0.1 to 1 mA (loadstep) | at most 300 mV | 107.1 mV | no figure, missed | 156.6 mV | extracted core |
+| Settling within 30 mV (loadstep) | at most 5 us | 1.706 us | no figure, missed | 1.675 us | extracted core |
+| Ripple at 1 mA (loadstep) | at most 50 mV | 23.16 mV | no figure, missed | 31.68 mV | extracted core |
+| Recovery within 30 mV after a 1 to 0.1 mA step from the settled 1 mA state (loadpulse) | at most 5 us | not within 5 us (42.8 mV above the 0.1 mA level at 5 us), missed | no figure, the run stops, missed | not within 5 us (42.5 mV above at 5 us), missed | extracted core |
+| Droop, 0.1 to 1 mA 5 us after that step (loadpulse) | at most 300 mV | 187.4 mV | no figure, missed | 214.6 mV | extracted core |
+| Settling within 30 mV after that step (loadpulse) | at most 5 us | 2.234 us | no figure, missed | 2.253 us | extracted core |
+| Start-up output at 0.5 mA (startup) | 2.91 to 3.09 V | 3.0421 V | no start-up (0.635 V at 12 us), missed | 3.0603 V | extracted core |
+| Output at 0.5 mA (regulation) | 2.91 to 3.09 V | 2.9995 V | 2.9976 V | 2.988 V | extracted core |
+| Output at 0.5 mA, ten mismatch samples (regulation) | 2.91 to 3.09 V | nine samples 2.9543 to 3.0176 V, one still moving at the end of its run, missed |  |  | extracted core |
+| Efficiency at 1 mA, 1.1 V (efficiency) | at least 45 % | 53.83 % | 53.42 % | 53.47 % | extracted core |
 | Line-step settling within 3 %, 0 C and 85 C (linestep) | at most 5 us | 0 us | 0 us | 0 us | extracted core |
-| Controller current at 0.1 mA (quiescent) | at most 200 uA | 46.34 uA |  |  | extracted core |
-| Peak voltage on an sg13_hv device (stress) | at most 3.3 V |  |  | 3.648 V, missed | extracted core |
-| Peak voltage on an sg13_lv device (stress) | at most 1.65 V |  |  | 1.562 V | extracted core |
-| Largest source or drain junction forward bias, design target (stress) | at most 0.3 V |  |  | 1.578 V, missed | extracted core |
+| Controller current at 0.1 mA (quiescent) | at most 200 uA | 48.63 uA |  |  | extracted core |
+| Peak voltage on an sg13_hv device (stress) | at most 3.3 V |  |  | 3.638 V, missed | extracted core |
+| Peak voltage on an sg13_lv device (stress) | at most 1.65 V |  |  | 1.56 V | extracted core |
+| Largest source or drain junction forward bias, design target (stress) | at most 0.3 V |  |  | 1.579 V, missed | extracted core |
 | Bias unit 50 us after a 1 ms ramp, over that after a 1 us ramp (biasstart) | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | schematic (bias alone) |
 | Core net current into 3.0 V, best over the clock range (huia_core, core) | at least 1.0 mA | 2.476 mA | 0.893 mA, missed | 3.395 mA | extracted core |
 | DRC of the drawn core (huia_core) | no errors | one recommended rule, MIM.gR (0.535 mm2 of MIM against 0.175 mm2 a chip), missed |  |  | layout |
