@@ -245,20 +245,22 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
      floor clamp 0.1 V below that tap and halted the ring. The peak fell to
      60 mV (typical) and 68 mV (fast_hot), and the output stayed within
      30 mV from 4.3 and 3.6 us after the fall; one late edge at typical set
-     the first. In the regulation bench four of ten mismatch samples gave
-     no figure at 0.5 mA (two hunting, one still moving, one stopped in
-     ngspice): the amplifier's offsets (the samples read 2.95 to 3.02 V)
-     put the threshold near the operating point, and each stop set off a
-     lowering step through the window. At 13/10 and 7/5 (about 47 and
+     the first. In the regulation bench four of the nine mismatch samples
+     that finished gave no figure at 0.5 mA (two hunting, one still
+     moving, one stopped in ngspice; the run was ended before the tenth):
+     the amplifier's own offsets, which spread the landed design's samples
+     over 2.9543 to 3.0176 V, put the threshold near the operating point,
+     and each stop set off a lowering step through the window. At 13/10 and 7/5 (about 47 and
      60 mV) the peaks were 78 mV (typical) and 92 mV (fast_hot) at either
      ratio, and fast_hot was 43 mV above at 5 us; these were not run with
      mismatch.
    - The stop reading the amplifier's own current, across 250 kOhm in
      series with its output, on at 16/8 and off at 12/8: 4.3 us at
-     typical, but at fast_hot the stop fired at the start of the settled
-     runs, the 0.1 mA level fell from 3.0004 to 2.9819 V and the pulse run
-     was not settled at the fall, and three of ten mismatch samples failed
-     (loadpulse and regulation benches). With 500 kOhm and the window
+     typical, but at fast_hot a lowering step fired at the start of the
+     pulse run, which was then not settled at the fall, the settled 0.1 mA
+     level read 2.9819 V against 3.0004 V, and three of ten mismatch
+     samples gave no figure (loadpulse and regulation benches; causes not
+     analysed). With 500 kOhm and the window
      reading the same resistor, the amplifier's output stage left
      saturation with vctrl on the floor and the stop chattered.
 
