@@ -12,22 +12,26 @@ import deck  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-# The record ends 2 us after the output first enters the band, and the figure
-# is the mean of its last microsecond. A start-up that never reaches the band
-# ends at 30 us. One that has not lifted the output above 0.5 V by 12 us ends
-# there, and so does one whose climb over 10 to 12 us, kept up to 30 us,
-# would not bring the output to vin + 0.8 V, below the flag's vin + 1 V: until
-# the flag rises the clock is held, so the climb only slows as the output
-# rises (at slow_cold on the extracted core the projection was 1.22 V and the
-# output 0.97 V at 30 us). The figure is then the mean of the last
-# microsecond.
+# The rectifier and en rise together in 100 ns. The start-up figure is the
+# mean of the second microsecond after the output first enters the band. The
+# record goes on to 15 us after that entry, and the hold figures are the
+# lowest and highest output, ripple included, from 5 to 15 us after it, so
+# that boost steps which take turns after the landing are seen.
+# A start-up that never reaches the band ends at 30 us. One that has not
+# lifted the output above 0.5 V by 12 us ends there, and so does one whose
+# climb over 10 to 12 us, kept up to 30 us, would not bring the output to
+# vin + 0.8 V, below the flag's vin + 1 V: until the flag rises the clock is
+# held, so the climb only slows as the output rises (at slow_cold on the
+# extracted core the projection was 1.22 V and the output 0.97 V at 30 us).
+# The figure is then the mean of the last microsecond, and there are no hold
+# figures.
 BODY = """
 .param vlogic={supply}
 
-* en and the rectifier rise together
-Vrect    vrect 0 pwl(0 0 1u {supply})
+* en and the rectifier rise together in 100 ns
+Vrect    vrect 0 pwl(0 0 100n {supply})
 Vset     iset  0 0.5
-Vensrc   ensrc 0 pwl(0 0 1n {supply})
+Vensrc   ensrc 0 pwl(0 0 100n {supply})
 
 * VCO unbalanced, everything else empty
 .ic v(xdut.vcop)=0.1 v(xdut.vcon)=0
@@ -39,7 +43,7 @@ set wr_singlescale
 set xtrtol=7
 stop when v(vout) > 2.91
 stop when time > 12u
-tran 2n 30u
+tran 2n 50u
 let last = length(time) - 1
 let vnow = v(vout)[last]
 if vnow < 2.91
@@ -53,6 +57,7 @@ if vnow < 2.91
     else
       delete all
       stop when v(vout) > 2.91
+      stop when time > 30u
       resume
     end
   end
@@ -62,7 +67,7 @@ let tenter = time[last]
 let vnow = v(vout)[last]
 if vnow > 2.91
   echo "startup: output enters the band at $&tenter s"
-  let tfinal = tenter + 2u
+  let tfinal = tenter + 15u
   delete all
   stop when time > $&tfinal
   resume
@@ -72,8 +77,22 @@ else
   end
 end
 let tend = time[length(time) - 1]
-let tmean = tend - 1u
-meas tran vout_v avg v(vout) from=$&tmean to=$&tend
+if vnow > 2.91
+  if tend < tfinal - 10n
+    echo "startup: error: the record ends at $&tend s, before 15 us after the entry"
+  end
+end
+if vnow > 2.91
+  let tmean = tenter + 1u
+  let tstop = tenter + 2u
+  let tlate = tenter + 5u
+  meas tran late_min min v(vout) from=$&tlate to=$&tend
+  meas tran late_max max v(vout) from=$&tlate to=$&tend
+else
+  let tmean = tend - 1u
+  let tstop = tend
+end
+meas tran vout_v avg v(vout) from=$&tmean to=$&tstop
 meas tran vout_peak max v(vout)
 wrdata startup.txt v(vout) v(xdut.flag) v(xdut.vctrl)
 rusage time
@@ -95,6 +114,8 @@ def main():
         text = deck.compose("start-up from an empty output at 0.5 mA", header, netlist, BODY.format(supply=supply))
         log = deck.run("startup", text, directory)
         for line in log.splitlines():
+            if line.startswith("startup: error:"):
+                raise MeasureError(line[16:])
             if line.startswith("startup:"):
                 print(f"info: {line[9:]}")
         print(f"info: output peak {value(log, 'vout_peak'):.4f} V")
@@ -102,6 +123,11 @@ def main():
         rises = measure.rising_edges(record["time"], record["flag"], 0.5 * supply)
         print(f"info: flag rises at {rises[0] * 1e6:.3f} us" if len(rises) else "info: flag never rises")
         print(measure.figure("vout_v", value(log, "vout_v"), digits=5))
+        if "output enters the band" in log:
+            print(measure.figure("late_min_v", value(log, "late_min"), digits=5))
+            print(measure.figure("late_max_v", value(log, "late_max"), digits=5))
+        else:
+            print("info: no hold figures, since the output never entered the band")
     except (MeasureError, KeyError, ValueError) as error:
         print(f"error: {error}")
         return 1
