@@ -272,6 +272,61 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    its own pull on vctrl; none of the designs above did both, so the row
    stays open.
 
+2.21 Boost steps took turns after start-up
+   With the supply and en rising together in 100 ns, at fast_hot and
+   0.5 mA, the raise and lowering steps took turns every 5.2 us after the
+   start-up, and from 5 to 15 us after the output first entered the band
+   it swung over 2.8877 to 3.0810 V (startup bench, one corner). Every
+   step ran full. The first lowering step after the climb took Cz from the
+   top tap to the bottom tap, where the proportional path held vctrl below
+   the ring's restart, so the output fell for about 4 us until the raise
+   fired near 2.9 V. That full raise took Cz past the 0.5 mA operating
+   point, the output climbed to about 3.08 V, and the lowering step fired
+   again. Each timer bled back within 3 us while its side was off, so both
+   were armed again before the next turn. At typical the steps also took
+   turns, inside 3.0056 to 3.0398 V. The start-up bench ended 2 us after
+   the entry, and the other benches start settled with the boost idle, so
+   none of them followed the output after a pair of steps.
+
+   Repair: each step also charges the opposite timer at its own rate, so a
+   step soon after an opposite one is cut to what that timer has bled back,
+   and the lowering timer rests at half its threshold while the boost is
+   not armed, so the first lowering step after a release is at most half a
+   step. The start-up bench now runs to 15 us after the entry and prints
+   the lowest and highest output from 5 to 15 us. Hand-run start-up decks
+   of the repaired amplifier: fast_hot 2.9399 to 2.9814 V (one half
+   lowering step, then at rest); typical 2.9468 to 3.0829 V (half lowering
+   step, full raise, a lowering step cut to 0.14 us, then at rest). With
+   a 0.13 um switch from the lowering timer to its rest level, the line
+   step at slow_cold and 0 C stopped at its first time point in ngspice,
+   in its run and in its rerun (linestep bench, one corner); a 0.5 um
+   switch, a rest tap at 0.45 of the threshold, and the amplifier without
+   the rest level each ran through (hand-run step deck of that bench), and
+   a 5 by 5 um MIM capacitor on the tap did not. The 0.5 um switch was
+   taken.
+
+   Attempts, each a hand-run start-up deck at fast_hot and 0.5 mA:
+
+   - The cross-charge alone: the turns stopped after one cut lowering
+     step, but the first full lowering step still let the output fall to
+     2.8976 V before the raise fired (typical 2.9999 to 3.0314 V).
+   - The cross-charge at half the rate: the steps still took turns (2.8881
+     to 3.0779 V).
+   - Each timer bled only while both sides are off, as the former single
+     timer did: the steps still took turns (2.8881 to 3.0793 V), because
+     the error crossed the band in every turn.
+   - The cross-charge with the lowering step as long as the raising one:
+     2.9094 V at the lowest.
+   - The repair with a slow bleed also while a side is on, so that steps
+     repeat while the error stays outside the band: 2.9268 to 2.9732 V,
+     lower than the repair.
+
+   At 0.1 mA (not a row of the specification) the fast_hot start-up is
+   above the band for a few microseconds after the entry with the repair
+   and without it (3.1235 and 3.1174 V over the second microsecond after
+   the entry); both then come into the band (2.9897 to 3.0759 V and
+   2.9397 to 3.0697 V over 5 to 15 us).
+
 3 VCO and converter
 -------------------
 

@@ -277,9 +277,20 @@ XIL1  lower  fallb  gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
 * grows with n Vt as the VCO's volts per e-fold (Vk) do over the corners.
 * Move it by Ct.
 * A timer bleeds back (about 3 us for a full step) whenever its own side is
-* off, so a step one way leaves the other armed. A single timer that bled only
-* inside the band left the boost spent for up to 15 us after a step, while Cz
-* crept to the band, and the next load step got the linear path alone.
+* off, so the boost is armed again outside the band too. A single timer that
+* bled only inside the band left the boost spent for up to 15 us after a
+* step, while Cz crept to the band, and the next load step got the linear
+* path alone.
+* Each step also charges the opposite timer at the same rate (XTX, XTY), so
+* a step that comes within about 3 us of an opposite one is cut to what its
+* timer has bled back since. Two steps that overshoot each other therefore
+* shrink instead of taking turns: full steps both ways swung the output over
+* 2.89 to 3.07 V at fast_hot and 0.5 mA.
+* While the boost is not armed (en or flag low, or the hold-off), the lowering
+* timer rests at half its threshold (XTV4 to thalfd), so a lowering step
+* within about 1.5 us of the release is at most half a step. The start-up
+* climb ends with Cz on the top tap, and a full step from there left Cz on
+* the bottom tap at 0.5 mA, with the ring stopped until the raise fired.
 * The lowering step is 20 % longer than the raising one. After a 1 to 0.1 mA
 * step the proportional path alone lets the ring run, and the output then
 * falls at only 6 to 9 mV/us near the band.
@@ -299,7 +310,14 @@ XTU3   bleedu  ibias   gnd     gnd     sg13_lv_nmos w=0.3u  l=7.5u
 XTV2   timerd  fallb   bleedd  gnd     sg13_lv_nmos w=0.3u  l=0.13u
 XTV3   bleedd  ibias   gnd     gnd     sg13_lv_nmos w=0.3u  l=7.5u
 XTU4   timeru  armb    gnd     gnd     sg13_lv_nmos w=0.3u  l=0.13u
-XTV4   timerd  armb    gnd     gnd     sg13_lv_nmos w=0.3u  l=0.13u
+* 0.5 um long: with 0.13 um the line step at slow_cold and 0 C stopped at
+* its first time point in ngspice, in its run and its rerun
+XTV4   timerd  armb    thalfd  gnd     sg13_lv_nmos w=0.3u  l=0.5u
+* the charge source's copy, one for each cross path
+XTX0   xsrcd   vgate   vdd     vdd     sg13_lv_pmos w=2u    l=4u    m=4
+XTX1   timerd  fireub  xsrcd   vdd     sg13_lv_pmos w=0.3u  l=0.13u
+XTY0   xsrcu   vgate   vdd     vdd     sg13_lv_pmos w=2u    l=4u    m=4
+XTY1   timeru  firedb  xsrcu   vdd     sg13_lv_pmos w=0.3u  l=0.13u
 XCTU   timeru  gnd     cap_cmim w=25.5u l=25.5u
 XCTD   timerd  gnd     cap_cmim w=28u   l=28u
 
@@ -329,7 +347,9 @@ XTR0d  vthrd   pref    vdd     vdd     sg13_lv_pmos w=2u    l=4u    m=2
 XTR3d  vthrd   vgate   vdd     vdd     sg13_lv_pmos w=2u    l=4u    m=2
 XTR1d  thaddd  pref    vdd     vdd     sg13_lv_pmos w=2u    l=4u
 XTR2d  vthrd   armedbd thaddd  vdd     sg13_lv_pmos w=0.3u  l=0.13u
-XTRRd  vthrd   gnd     gnd     rppd         w=0.5u  l=364u
+* split in two for the lowering timer's rest level
+XTRRd  vthrd   thalfd  gnd     rppd         w=0.5u  l=182u
+XTRHd  thalfd  gnd     gnd     rppd         w=0.5u  l=182u
 XTC0d  ctaild  pref    vdd     vdd     sg13_lv_pmos w=2u    l=4u    m=2
 XTC1d  coned   timerd  ctaild  vdd     sg13_lv_pmos w=4u    l=1u
 XTC2d  ctwod   vthrd   ctaild  vdd     sg13_lv_pmos w=4u    l=1u
