@@ -290,20 +290,28 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
 
    Repair: each step also charges the opposite timer at its own rate, so a
    step soon after an opposite one is cut to what that timer has bled back,
-   and the lowering timer rests at half its threshold while the boost is
-   not armed, so the first lowering step after a release is at most half a
-   step. The start-up bench now runs to 15 us after the entry and prints
-   the lowest and highest output from 5 to 15 us. Hand-run start-up decks
-   of the repaired amplifier: fast_hot 2.9399 to 2.9814 V (one half
-   lowering step, then at rest); typical 2.9468 to 3.0829 V (half lowering
-   step, full raise, a lowering step cut to 0.14 us, then at rest). With
-   a 0.13 um switch from the lowering timer to its rest level, the line
-   step at slow_cold and 0 C stopped at its first time point in ngspice,
-   in its run and in its rerun (linestep bench, one corner); a 0.5 um
-   switch, a rest tap at 0.45 of the threshold, and the amplifier without
-   the rest level each ran through (hand-run step deck of that bench), and
-   a 5 by 5 um MIM capacitor on the tap did not. The 0.5 um switch was
-   taken.
+   and the lowering timer rests at 0.45 of its threshold while the boost
+   is not armed, so the first lowering step after a release is at most
+   0.55 of a step. The start-up bench now runs to 15 us after the entry
+   and prints the lowest and highest output from 5 to 15 us. In the
+   clean-clone run the output stays within CIRUN_TY at typical and
+   CIRUN_FH at fast_hot over that window. With the rest level at half the
+   threshold (hand-run start-up decks): fast_hot 2.9399 to 2.9814 V (one
+   half lowering step, then at rest); typical 2.9468 to 3.0829 V (half
+   lowering step, full raise, a lowering step cut to 0.14 us, then at
+   rest).
+
+   The settled runs at slow_cold often stop at their first time point in
+   ngspice, and their rerun (1.4) then runs through. The new devices moved
+   which decks did so. With the rest level at half the threshold through a
+   0.13 um switch, the line step at 0 C stopped in its run and its rerun
+   (linestep bench, one corner). With a 0.5 um switch the regulation run
+   did the same (clean-clone run of .ci/run). With the rest level at 0.45
+   of the threshold and the 0.13 um switch, each slow_cold settled deck of
+   the regulation, efficiency and line-step benches passed its first time
+   point in its run or its rerun (hand-run decks of those benches, ended
+   after 240 s), and that design was taken: the first lowering step after
+   a release is at most 0.55 of a step.
 
    Attempts, each a hand-run start-up deck at fast_hot and 0.5 mA:
 

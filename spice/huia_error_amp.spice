@@ -287,8 +287,8 @@ XIL1  lower  fallb  gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
 * shrink instead of taking turns: full steps both ways swung the output over
 * 2.89 to 3.07 V at fast_hot and 0.5 mA.
 * While the boost is not armed (en or flag low, or the hold-off), the lowering
-* timer rests at half its threshold (XTV4 to thalfd), so a lowering step
-* within about 1.5 us of the release is at most half a step. The start-up
+* timer rests at 0.45 of its threshold (XTV4 to thalfd), so a lowering step
+* within about 1.4 us of the release is at most 0.55 of a step. The start-up
 * climb ends with Cz on the top tap, and a full step from there left Cz on
 * the bottom tap at 0.5 mA, with the ring stopped until the raise fired.
 * The lowering step is 20 % longer than the raising one. After a 1 to 0.1 mA
@@ -310,9 +310,7 @@ XTU3   bleedu  ibias   gnd     gnd     sg13_lv_nmos w=0.3u  l=7.5u
 XTV2   timerd  fallb   bleedd  gnd     sg13_lv_nmos w=0.3u  l=0.13u
 XTV3   bleedd  ibias   gnd     gnd     sg13_lv_nmos w=0.3u  l=7.5u
 XTU4   timeru  armb    gnd     gnd     sg13_lv_nmos w=0.3u  l=0.13u
-* 0.5 um long: with 0.13 um the line step at slow_cold and 0 C stopped at
-* its first time point in ngspice, in its run and its rerun
-XTV4   timerd  armb    thalfd  gnd     sg13_lv_nmos w=0.3u  l=0.5u
+XTV4   timerd  armb    thalfd  gnd     sg13_lv_nmos w=0.3u  l=0.13u
 * the charge source's copy, one for each cross path
 XTX0   xsrcd   vgate   vdd     vdd     sg13_lv_pmos w=2u    l=4u    m=4
 XTX1   timerd  fireub  xsrcd   vdd     sg13_lv_pmos w=0.3u  l=0.13u
@@ -347,9 +345,9 @@ XTR0d  vthrd   pref    vdd     vdd     sg13_lv_pmos w=2u    l=4u    m=2
 XTR3d  vthrd   vgate   vdd     vdd     sg13_lv_pmos w=2u    l=4u    m=2
 XTR1d  thaddd  pref    vdd     vdd     sg13_lv_pmos w=2u    l=4u
 XTR2d  vthrd   armedbd thaddd  vdd     sg13_lv_pmos w=0.3u  l=0.13u
-* split in two for the lowering timer's rest level
-XTRRd  vthrd   thalfd  gnd     rppd         w=0.5u  l=182u
-XTRHd  thalfd  gnd     gnd     rppd         w=0.5u  l=182u
+* split for the lowering timer's rest level, 0.45 of the threshold
+XTRRd  vthrd   thalfd  gnd     rppd         w=0.5u  l=200u
+XTRHd  thalfd  gnd     gnd     rppd         w=0.5u  l=164u
 XTC0d  ctaild  pref    vdd     vdd     sg13_lv_pmos w=2u    l=4u    m=2
 XTC1d  coned   timerd  ctaild  vdd     sg13_lv_pmos w=4u    l=1u
 XTC2d  ctwod   vthrd   ctaild  vdd     sg13_lv_pmos w=4u    l=1u
