@@ -58,10 +58,52 @@ def cosim_failure(output):
     return match.group(0) if match else None
 
 
+# A settled deck starts from initial conditions. When Newton, gmin and source
+# stepping all fail, ngspice falls back to a transient operating point, which
+# at fast_hot once came back with the output at 0.0001 V instead of 3.0 V,
+# and the run then reported the start-up that followed as a settled state.
+# Each settled deck therefore prints the output at its first time point, and
+# a first point more than START_TOLERANCE from ic_vout counts as a stop.
+START_TOLERANCE = 0.1
+START_LINES = "let huia_vout_start = v(vout)[0]\necho \"initial output $&huia_vout_start\""
+
+
+def hold_start(body):
+    """The body with the initial-output lines after its first tran line."""
+    changed, count = re.subn(r"^(tran .*)$", lambda m: m.group(1) + "\n" + START_LINES, body, count=1, flags=re.M)
+    if count != 1:
+        raise MeasureError("the settled deck has no tran line")
+    return changed
+
+
+def start_lost(text, output):
+    """The output at the first time point of a settled deck that lost its
+    initial condition, or None; a deck without ic_vout is not settled."""
+    target = re.search(r"\bic_vout=(\S+)", text)
+    if not target:
+        return None
+    try:
+        target = float(target.group(1))
+    except ValueError as error:
+        raise MeasureError(f"ic_vout is not a number: {target.group(1)}") from error
+    found = re.findall(r"^initial output (\S+)\s*$", output, re.M)
+    if not found:
+        raise MeasureError("the settled deck printed no initial output")
+    try:
+        value = float(found[0])
+    except ValueError as error:
+        raise MeasureError(f"the initial output is not a number: {found[0]}") from error
+    if value != value:
+        raise MeasureError("the initial output is not a number: nan")
+    return value if abs(value - target) > START_TOLERANCE else None
+
+
 def compose(title, header, netlist, body, settled=False):
     """A deck of the whole converter: models, cells, top level, bench fixture and body."""
     if not SEQUENCER.is_file():
         raise MeasureError(f"{SEQUENCER} is missing; run make rtl first")
+    if settled:
+        body = hold_start(body)
     lines = [
         f"huia-doubler {title}",
         f".include {header}",
@@ -143,8 +185,9 @@ def start(name, text, directory):
     return process, handle
 
 
-def finish(name, process, handle, directory):
-    """Log text and whether the run stopped; other failures raise."""
+def finish(name, process, handle, directory, text=""):
+    """Log text, and True where the run stopped or "lost" where a settled
+    deck's first time point lost its initial output; other failures raise."""
     code = process.wait()
     handle.close()
     log = directory / f"{name}.log"
@@ -158,6 +201,15 @@ def finish(name, process, handle, directory):
     match = re.search(r"Total analysis time \(seconds\) = (\S+)", output)
     if match:
         print(f"info: {name}: ngspice analysis time {float(match.group(1)):.1f} s")
+    if not stopped:
+        try:
+            lost = start_lost(text, output)
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}, see {log}") from error
+        if lost is not None:
+            print(f"info: {name}: the output at the first time point is {lost:.4g} V, "
+                  f"more than {START_TOLERANCE} V from its initial condition")
+            return output, "lost"
     return output, stopped
 
 
@@ -167,12 +219,12 @@ def run_all(decks, directory):
     outputs = {}
     again = {}
     for name, (process, handle) in started.items():
-        output, stopped = finish(name, process, handle, directory)
+        output, stopped = finish(name, process, handle, directory, decks[name])
         if stopped:
             where = re.search(r"Timestep too small; time = (\S+),", output)
             if where:
                 place = f"{where.group(1)} s"
-            elif "initial timepoint" in output:
+            elif "initial timepoint" in output or stopped == "lost":
                 place = "its first time point"
             else:
                 place = "an unrecorded time"
@@ -183,7 +235,7 @@ def run_all(decks, directory):
             outputs[name] = output
     failed = []
     for name, (process, handle) in again.items():
-        output, stopped = finish(f"{name}.rerun", process, handle, directory)
+        output, stopped = finish(f"{name}.rerun", process, handle, directory, rerun_text(decks[name]))
         if stopped:
             failed.append(f"{name}: stopped again in the rerun, see {name}.rerun.log")
         else:
