@@ -31,7 +31,7 @@ core extracted.
      - C1 and C2 raised to 420 and 290 pF; capability budgeted with gate
        charge and dead time.
      - loadstep.vout_1ma_v at every corner
-     - Met at typical (3.005 V) and fast_hot (2.9944 V). slow_cold gives
+     - Met at typical (3.004 V) and fast_hot (2.9938 V). slow_cold gives
        no figure: the extracted core delivers at most 0.893 mA into 3.0 V
        (Design failures 5.6, 6.10). Open.
    * - DR2
@@ -52,14 +52,14 @@ core extracted.
        vin to vhi. S6 is thick oxide after the second review (R3), driven
        from C2 itself, so its gate charge is not drawn from vout.
      - efficiency at every corner, with the charge per period printed
-     - 53.83, 53.42 and 53.47 % at typical, slow_cold and fast_hot on the
+     - 53.83, 53.35 and 53.46 % at typical, slow_cold and fast_hot on the
        extracted core; 4.67 pC per clk period from vout at typical. Met.
    * - DR4
      - fast_hot, 1.3 V, 1 mA: one packet moves 4.7 nF by 44 mV.
      - Serious
      - Output capacitor 7.5 nF of sg13_hv MOS.
      - loadstep.ripple_mv at fast_hot
-     - 23.16, 31.68 mV at typical and fast_hot on the extracted core;
+     - 23.26, 31.73 mV at typical and fast_hot on the extracted core;
        slow_cold gives no figure (DR1). Met at typical and fast_hot.
    * - DR5
      - 0.1 to 1 mA step: the proportional path leaves about 160 mV that the
@@ -68,7 +68,7 @@ core extracted.
      - Dead-banded boost of 20 to 40 uA on the compensation capacitor, one
        step of about a decade of clock per event; zero at 7 kHz.
      - loadstep.settle_us at every corner; model phase margin (not built)
-     - 1.706 and 1.675 us at typical and fast_hot on the extracted core;
+     - 1.709 and 1.654 us at typical and fast_hot on the extracted core;
        slow_cold gives no figure (DR1). Open at slow_cold.
    * - DR6
      - 33 whole-loop runs at 10 minutes each exceed 30 minutes of CI.
@@ -76,13 +76,15 @@ core extracted.
      - Settled runs of 3 us; ngspice steps of 2 ns with the analog
        truncation tolerance kept (xtrtol); each deck prints its analysis time.
      - CI wall time of ``.ci/run``
-     - The clean-clone run of .ci/run took 2058 s of wall time on 8
-       cores. Its benches took 9923 s of ngspice analysis time in the
-       mpvd configuration (start-up 2436 s, load step 2034 s, load pulse
-       1646 s, regulation with mismatch 1311 s, line step 1154 s, stress
-       780 s, efficiency 525 s, controller current 38 s) and 844 s of
-       wall time for the three core decks, about 3.0 core-hours in all,
-       at the 3 core-hour budget. Met, with nothing to spare.
+     - The clean-clone run of .ci/run took 3042 s of wall time on 8
+       cores, with up to four other simulations of this design running
+       beside it, and 15176 s of ngspice analysis time in the mpvd
+       configuration, more than alone. The run before the start-up bench
+       grew took 9923 s alone. Run alone, the start-up bench now takes
+       3157 s (1547, 583 and 1027 s at typical, slow_cold and fast_hot),
+       721 s more, and the fast_hot efficiency run adds its rerun (208 s),
+       so a run alone is near 3.3 core-hours with the core decks, over
+       the 3 core-hour budget. Open.
    * - DR7
      - Start-up at slow_cold: a cross-coupled vhi selector sits near 0.4 V,
        so S2 and S7 never close and the output stalls.
@@ -91,14 +93,14 @@ core extracted.
        rises, then tied to vout; S2 self-starts through 200 kOhm to x1b; the
        loop preset is held until the flag rises.
      - startup at every corner; stress re-enable run
-     - The typical start-up reads 3.0421 V; slow_cold does not start
-       (0.635 V at 12 us, Design failures 4.19). Open.
+     - The typical start-up reads 3.0433 V; slow_cold does not start
+       (0.665 V at 12 us, Design failures 4.19). Open.
    * - DR8
      - fast_hot, 1 to 0.1 mA: S8's gate-source voltage reaches 3.30 to 3.41 V.
      - Serious
      - S8's gate swings vin to vhi.
      - stress.hv_peak_v
-     - The stress bench at fast_hot prints 3.638 V as its worst sg13_hv
+     - The stress bench at fast_hot prints 3.639 V as its worst sg13_hv
        figure, drain to source on S8 in the start-up (Design failures
        4.21); its gate-source peak is not printed. Open.
    * - DR9
@@ -110,7 +112,8 @@ core extracted.
      - stress scenarios; startup
      - At fast_hot the re-enable peaks at 3.127 V, over the 3.12 V that
        the plan allows in any transient, and the 1 to 0.1 mA step at
-       3.099 V; the fast_hot start-up reads 3.0603 V 2 us after the band.
+       3.099 V; the fast_hot start-up reads 3.0679 V over the second
+       microsecond in the band, and 2.9332 to 2.9769 V from 5 to 15 us.
        Open.
 
 2 Second review
@@ -133,14 +136,15 @@ shortest simulation that shows it, or is held for the part that is not built.
      - The load-step bench runs a settled 1 mA record first, checks its drift
        (at most 10 mV over its last microsecond), and judges settling against
        its packet average (``benches/lib/post_step.py``).
-     - Built. 1.706 us at typical against the settled run's 3.005 V, on the
+     - Built. 1.709 us at typical against the settled run's 3.004 V, on the
        extracted core.
    * - R2
      - At fast_hot, a 1 to 0.1 mA step lets a plain boost hunt without end,
        with the VCO stopped at the bottom.
      - Bottom clamp near 1 MHz; each boost event is a single step of about
-       0.2 V on Cz, and each direction's step is armed again only while
-       its side of the window stays off.
+       0.2 V on Cz, each direction's step is armed again only while its
+       side of the window stays off, and each step charges the opposite
+       direction's timer, so steps that follow each other shrink.
      - Bottom clamp and single-step boost built. The 40 us check after a 1
        to 0.1 mA step at fast_hot has not run. Open.
    * - R3
@@ -148,7 +152,7 @@ shortest simulation that shows it, or is held for the part that is not built.
        start-up.
      - S6 is sg13_hv with its well on x2t and a gate driven from C2.
      - S6 is sg13_hv. The stress bench prints only the worst device, S8
-       at 3.638 V (DR8), so S6's own peak is not printed. Open with DR8.
+       at 3.639 V (DR8), so S6's own peak is not printed. Open with DR8.
 
 3 Review of the first cut
 -------------------------
@@ -208,7 +212,7 @@ with its repair and the run that covers it. "Block bench" means a deck under
      - Landed with 0.7 % plus edge, and replaced by extraction: the drawn
        core keeps Metal2 to Metal4 out from under the MIM arrays, and
        efficiency at 1 mA and 1.1 V on the extracted core is 53.83 %,
-       53.42 % and 53.47 % (typical, slow_cold, fast_hot). Met.
+       53.35 % and 53.46 % (typical, slow_cold, fast_hot). Met.
    * - RV4
      - Wells of S3, S6 and S8 forward-biased by up to 1.5 V while they
        conduct.
@@ -220,7 +224,7 @@ with its repair and the run that covers it. "Block bench" means a deck under
        bias is 0.10, 0.29 and 0.24 V (S3, S6, S8) at slow_cold and 0.17,
        0.26 and 0.34 V at fast_hot, 0.38 V for S8 at a 2 MHz clock
        (Design failures 4.10). The stress bench on the extracted core
-       prints the largest forward bias over its scenarios: 1.579 V at
+       prints the largest forward bias over its scenarios: 1.578 V at
        fast_hot, on XMC1's source to its well in start-up (Design failures
        4.22). Open.
    * - RV5
@@ -231,9 +235,9 @@ with its repair and the run that covers it. "Block bench" means a deck under
        asked for, the timer charges only on a free side, and a boost stops
        when Cz nears a clamp tap. Clamps referenced to vref.
      - startup at every corner; stress
-     - Landed. On the extracted core the typical start-up reads 3.0421 V
-       2 us after entering the band and fast_hot 3.0603 V, and slow_cold
-       does not start: the output is at 0.635 V at 12 us (Design failures
+     - Landed. On the extracted core the typical start-up reads 3.0433 V
+       over the second microsecond in the band and fast_hot 3.0679 V, and
+       slow_cold does not start: the output is at 0.665 V at 12 us (Design failures
        4.19). Open at slow_cold.
    * - RV6
      - Settled benches reused typical initial conditions at every corner
@@ -243,12 +247,11 @@ with its repair and the run that covers it. "Block bench" means a deck under
        tables; runs extended until Cz holds still, and an error in place
        of a figure when the output error still to come exceeds 10 mV
        (30 mV for efficiency, controller current and line step). Start-up
-       ends 2 us after the output enters the band.
+       runs to 15 us after the output enters the band.
      - regulation, mismatch, efficiency, load and line step, start-up
-     - Built. One of ten mismatch samples is still moving at the end of
-       its run (14.9 mV to come), because inside the band only the
-       integrator acts (Design failures 2.18); the other nine read 2.9543
-       to 3.0176 V. Open for the mismatch row.
+     - Built. All ten mismatch samples give a figure, 2.9625 to 3.0302 V;
+       inside the band only the integrator acts, and the samples' draws
+       changed with the amplifier's devices (Design failures 2.18). Met.
    * - RV7
      - The efficiency window counted energy entering or leaving the output
        capacitor.
@@ -256,7 +259,7 @@ with its repair and the run that covers it. "Block bench" means a deck under
      - Whole packets in the settled state with the stored-energy change
        corrected and printed.
      - efficiency
-     - Built. The correction is printed with each run (+0.090 points at
+     - Built. The correction is printed with each run (+0.082 points at
        typical on the extracted core). Met.
    * - RV8
      - S3 read as open once g3 passed 0.46 V, while S3 opens only near
@@ -291,8 +294,16 @@ with its repair and the run that covers it. "Block bench" means a deck under
      - Serious
      - A timer per direction, 0.15 us filters, wider turn-on ratios.
      - loadpulse
-     - Second step met (2.234, 2.253 us). Recovery open: 42.8 and 42.5 mV
+     - Second step met (2.269, 2.294 us). Recovery open: 42.7 and 42.5 mV
        above at 5 us (Design failures 2.20).
+   * - BT1
+     - fast_hot start-up, 0.5 mA: full boost steps took turns without end,
+       2.8877 to 3.0810 V.
+     - Serious
+     - Each step charges the opposite timer; first lowering step at most
+       0.55.
+     - startup
+     - Met (2.9332 V lowest, fast_hot).
 
 4 Runs
 ------

@@ -75,6 +75,16 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    settled run now runs once more from the Cz that its first pass ended
    at, with the same length and drift test, and keeps both records.
 
+1.8 Settled start lost its initial output
+   With the amplifier of 2.21, the fast_hot efficiency run found no
+   operating point by Newton, gmin or source stepping, and ngspice's
+   transient operating point came back with the output at 0.0001 V instead
+   of its initial 3.0 V. The run then followed a start-up and printed
+   12.84 % efficiency (clean-clone run of .ci/run). Each settled deck now
+   prints the output at its first time point, and one more than 0.1 V from
+   its initial condition counts as a stop, so the rerun of 1.4 takes over:
+   53.46 % in the next clean-clone run, from the rerun.
+
 2 Error amplifier, bias and supervisor
 --------------------------------------
 
@@ -187,10 +197,13 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    under mismatch the inner window's offset held a static error. It was
    taken out again.
 
-2.18 Mismatch residual inside the band (open)
+2.18 Mismatch residual inside the band
    Where mismatch puts the operating point inside the band, only the
    integrator acts (Rz Cz about 22.5 us), and three of ten samples still
-   had 10 to 16 mV to come after 7 us.
+   had 10 to 16 mV to come after 7 us. With the repair of 2.21 all ten
+   samples give a figure (2.9625 to 3.0302 V in the clean-clone run), but
+   its added devices change every sample's draws, so these are not the
+   samples that missed, and the cause is not removed.
 
 2.19 Start-up release at fast_hot (open)
    The window is bypassed until the first step after the flag has ended,
@@ -294,8 +307,8 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    is not armed, so the first lowering step after a release is at most
    0.55 of a step. The start-up bench now runs to 15 us after the entry
    and prints the lowest and highest output from 5 to 15 us. In the
-   clean-clone run the output stays within CIRUN_TY at typical and
-   CIRUN_FH at fast_hot over that window. With the rest level at half the
+   clean-clone run the output stays within 2.9785 to 3.0759 V at typical and
+   2.9332 to 2.9769 V at fast_hot over that window. With the rest level at half the
    threshold (hand-run start-up decks): fast_hot 2.9399 to 2.9814 V (one
    half lowering step, then at rest); typical 2.9468 to 3.0829 V (half
    lowering step, full raise, a lowering step cut to 0.14 us, then at
