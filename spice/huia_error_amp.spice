@@ -284,8 +284,7 @@ XIL1  lower  fallb  gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
 * Each step also charges the opposite timer at the same rate (XTX, XTY), so
 * a step that comes within about 3 us of an opposite one is cut to what its
 * timer has bled back since. Two steps that overshoot each other therefore
-* shrink instead of taking turns: full steps both ways swung the output over
-* 2.89 to 3.07 V at fast_hot and 0.5 mA.
+* shrink instead of taking turns.
 * While the boost is not armed (en or flag low, or the hold-off), the lowering
 * timer rests at 0.45 of its threshold (XTV4 to thalfd), so a lowering step
 * within about 1.4 us of the release is at most 0.55 of a step. The start-up
