@@ -9,7 +9,7 @@ ROOT     := $(abspath .)
 RUN      ?= build/blocks
 IVERILOG ?= iverilog
 
-.PHONY: all rtl layout rules block test unit signoff loadstep crossings clean
+.PHONY: all rtl layout rules block test unit signoff loadstep crossings startup-crossings clean
 
 all: rtl
 
@@ -82,6 +82,19 @@ crossings:
 	    tail -n 2 build/crossings/$$bench.$$corner.txt | head -n 1; \
 	  done; \
 	done
+
+# Whole-loop start-up at the crossings of process, supply and temperature that
+# the sign-off corners leave out, on the extracted core; about 25 minutes of
+# one core each, four at a time
+START_CROSSINGS ?= tt_low_cold tt_low_hot tt_high_cold tt_high_hot ss_low_hot \
+                   ss_high_cold ss_high_hot ff_low_cold ff_high_cold ff_hot_low
+START_JOBS ?= 4
+
+startup-crossings: rtl layout
+	mkdir -p build/crossings
+	printf '%s\n' $(START_CROSSINGS) | xargs -P $(START_JOBS) -I{} sh -c \
+	  'signoff sim benches/crossings.toml startup --corner {} --samples 0 --out build/crossings/startup.{} \
+	     > build/crossings/startup.{}.txt 2>&1; tail -n 2 build/crossings/startup.{}.txt | head -n 1'
 
 # ------------------------------------------------------------------------------
 # Tests: unit tests, then the whole sign-off

@@ -12,7 +12,11 @@ The sign-off corners pair slow transistors with cold, low supply and slow
 passives, and fast transistors with hot, high supply and fast passives. The
 ranges of the specification also allow the pairs below, so each block's
 shortest bench is run once at each of them with ``make crossings``. It is
-outside CI and writes build/crossings/BENCH.CROSSING.txt.
+outside CI and writes build/crossings/BENCH.CROSSING.txt. The whole-loop
+start-up bench of the sign-off (startup) runs at the further crossings of
+process, supply and temperature in section 2.7 with
+``make startup-crossings``, also outside CI, into
+build/crossings/startup.CROSSING.txt.
 
 The crossings are listed in the table below.
 
@@ -139,3 +143,20 @@ ff_passives_slow  3.092        met
 The core misses at ss_cold for the reason that it misses at the slow_cold
 corner (Design failures 4.18), and is listed in signoff/pending. Fast transistors
 at 1.0 V leave only 16 % of margin.
+
+2.7 Start-up
+~~~~~~~~~~~~
+
+The start-up bench (``benches/startup.py``) runs on the extracted core with
+the controller on its schematic, at 0.5 mA, with the supply and en rising
+together in 100 ns. Its rows startup, startup_hold_low and startup_hold_high
+are judged at each crossing with the specification's limits. The crossings
+are those of tt, ss and ff transistors at 1.0 and 1.3 V and 0 and 85 C that
+the sign-off corners leave out, with typical passives, and ff_hot_low.
+
+Before the repair of Design failures 2.22, a hand-run deck of the bench
+(the bench's deck with more nodes saved) at ff, 1.3 V, 0 C gave 3.0348 to
+3.0924 V from 5 to 15 us after the entry, over the 3.09 V limit, and the
+bench itself at tt, 1.3 V, 0 C stopped in ngspice near the entry, in its
+run and its rerun, with no figure. Both are listed in signoff/pending.
+
