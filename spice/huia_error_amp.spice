@@ -286,10 +286,12 @@ XIL1  lower  fallb  gnd    gnd    sg13_lv_nmos w=0.3u l=0.13u
 * timer has bled back since. Two steps that overshoot each other therefore
 * shrink instead of taking turns.
 * While the boost is not armed (en or flag low, or the hold-off), the lowering
-* timer rests at 0.45 of its threshold (XTV4 to thalfd), so a lowering step
-* within about 1.4 us of the release is at most 0.55 of a step. The start-up
-* climb ends with Cz on the top tap, and a full step from there left Cz on
-* the bottom tap at 0.5 mA, with the ring stopped until the raise fired.
+* timer rests at 0.6 of its threshold (XTV4 to thalfd), so a lowering step
+* within about 1.9 us of the release is at most 0.4 of a step. The start-up
+* climb ends with Cz on the top tap, 0.1 to 0.15 V above the 0.5 mA
+* operating point, which 0.35 to 0.45 of a step takes up. A larger first
+* step left the output 55 to 70 mV low, and the full raise that followed
+* overshot past 3.09 V at 1.3 V input.
 * The lowering step is 20 % longer than the raising one. After a 1 to 0.1 mA
 * step the proportional path alone lets the ring run, and the output then
 * falls at only 6 to 9 mV/us near the band.
@@ -344,9 +346,9 @@ XTR0d  vthrd   pref    vdd     vdd     sg13_lv_pmos w=2u    l=4u    m=2
 XTR3d  vthrd   vgate   vdd     vdd     sg13_lv_pmos w=2u    l=4u    m=2
 XTR1d  thaddd  pref    vdd     vdd     sg13_lv_pmos w=2u    l=4u
 XTR2d  vthrd   armedbd thaddd  vdd     sg13_lv_pmos w=0.3u  l=0.13u
-* split for the lowering timer's rest level, 0.45 of the threshold
-XTRRd  vthrd   thalfd  gnd     rppd         w=0.5u  l=200u
-XTRHd  thalfd  gnd     gnd     rppd         w=0.5u  l=164u
+* split for the lowering timer's rest level, 0.6 of the threshold
+XTRRd  vthrd   thalfd  gnd     rppd         w=0.5u  l=146u
+XTRHd  thalfd  gnd     gnd     rppd         w=0.5u  l=218u
 XTC0d  ctaild  pref    vdd     vdd     sg13_lv_pmos w=2u    l=4u    m=2
 XTC1d  coned   timerd  ctaild  vdd     sg13_lv_pmos w=4u    l=1u
 XTC2d  ctwod   vthrd   ctaild  vdd     sg13_lv_pmos w=4u    l=1u
