@@ -85,6 +85,21 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    its initial condition counts as a stop, so the rerun of 1.4 takes over:
    53.46 % in the next clean-clone run, from the rerun.
 
+1.9 Settled decks at slow_cold stopped at their first time point
+   After the change of 2.22 the slow_cold line step's step run stopped at
+   its first time point in its run and in its rerun (clean-clone run of
+   .ci/run). In a hand-run copy with ngspice's debug output, Newton
+   carried the operating point to NaN, and gmin stepping, source stepping
+   and the transient operating point all failed. Which
+   slow_cold settled decks stopped moved with any small change of the
+   amplifier (a resistor split moved by 1 um, a switch 0.02 um longer).
+   With the rerun's shunt from every node to ground at 1e11 Ohm in place
+   of 1e12 Ohm, all eight decks that had stopped in their first setting
+   passed their first time point, against two of the eight with 1e12 Ohm,
+   at a 1.9 or 1.7 ns maximum step (hand-run decks of the regulation,
+   efficiency and line-step benches, first 30 ns). The rerun now uses
+   1e11 Ohm.
+
 2 Error amplifier, bias and supervisor
 --------------------------------------
 
@@ -324,7 +339,8 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    the regulation, efficiency and line-step benches passed its first time
    point in its run or its rerun (hand-run decks of those benches, ended
    after 240 s), and that design was taken: the first lowering step after
-   a release is at most 0.55 of a step.
+   a release is at most 0.55 of a step. The rest level was later raised
+   to 0.6 (2.22).
 
    Attempts, each a hand-run start-up deck at fast_hot and 0.5 mA:
 
@@ -347,6 +363,48 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    and without it (3.1235 and 3.1174 V over the second microsecond after
    the entry); both then come into the band (2.9897 to 3.0759 V and
    2.9397 to 3.0697 V over 5 to 15 us).
+
+2.22 Full raise step past 3.09 V at 1.3 V input and 0 C
+   With the supply at 1.3 V and 0 C, start-up at 0.5 mA ended with one
+   lowering step of 0.55 (the rest level of 2.21) that took the output 55
+   to 70 mV low, to 2.944 V at tt and ff. A full raise step followed, and at
+   1.3 V input a full step lifts the output by about 145 mV, so it rose
+   past the band before the lowering side came on: 3.0924 V at ff, 1.3 V,
+   0 C from 5 to 15 us after the entry (hand-run deck of the start-up
+   bench). The raise's cross-charge had spent the lowering timer, which
+   then stayed spent while the output stayed high, and only the integrator
+   brought the output down. The start-up bench ran only at the three
+   sign-off corners, where the rows held.
+
+   Repair: the lowering timer rests at 0.6 of its threshold while the boost
+   is not armed, so the first lowering step after a release is at most 0.4
+   of a step. The climb ends with Cz 0.1 to 0.15 V above the 0.5 mA
+   operating point, which that step takes up; the output lands inside the
+   band and no raise follows. The start-up bench also runs at the crossings
+   of Crossing runs 2.7.
+
+   Attempts, each a hand-run start-up deck, figures from 5 to 15 us after
+   the entry:
+
+   - The cross-charge stopped at 0.6 of the opposite timer's threshold by a
+     comparator on each timer, so that an opposite step keeps at least 0.4:
+     the lowering step came only after the peak, because the lowering side
+     turns on about 30 mV above the band's centre and the pump keeps
+     climbing for about 1 us after a raise. tt, 1.3 V, 0 C 3.0970 V; ff,
+     1.3 V, 0 C 3.0957 V; ss, 1.3 V, 0 C 3.0953 V; typical 2.9476 to
+     3.0794 V.
+   - No cross-charge from a raise step onto the lowering timer: the steps
+     took turns again, 2.9181 to 3.0930 V at tt, 1.3 V, 0 C, and 2.9125 V
+     at the lowest at typical.
+   - The rest level at 0.6 (taken): see Crossing runs 2.7 for the bench's
+     figures.
+   - The rest level at 0.65: 2.9664 to 3.0027 V at tt, 1.3 V, 0 C; not run
+     at the other points.
+
+   Numerics: at tt, 1.3 V, 0 C the former design's bench run and its rerun
+   both stopped in ngspice with 'timestep too small' near the entry (14.9
+   and 14.6 us), and so did two of the hand-run decks of the attempts. The
+   cause was not analysed.
 
 3 VCO and converter
 -------------------

@@ -154,12 +154,12 @@ def vhi_selector(netlist):
 # A run that stops is rerun once under a second setting: a 1.9 ns maximum
 # step, which moves the time points off a coincidence of a step with a
 # d_cosim output event (the load step at typical stopped there with a
-# 2.5e-21 s step), and 1e12 Ohm from every node to ground, which let an
-# operating point through that Newton had carried to NaN (the regulation
-# run at typical). Both logs are kept, and a stop of the rerun fails the
-# bench.
+# 2.5e-21 s step), and 1e11 Ohm from every node to ground, which lets an
+# operating point through that Newton carries to NaN. At slow_cold 1e12 Ohm
+# let two of eight such settled decks through, and 1e11 Ohm all eight.
+# Both logs are kept, and a stop of the rerun fails the bench.
 RERUN_MAXSTEP = "1.9n"
-RERUN_OPTIONS = ".options rshunt=1e12"
+RERUN_OPTIONS = ".options rshunt=1e11"
 STOPPED = re.compile(r"Timestep too small|simulation\(s\) aborted")
 
 

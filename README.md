@@ -63,7 +63,7 @@ Every figure below comes from the runs `signoff run signoff/mpvd.toml` (configur
 | LVS of the drawn core (huia_core) | match | 229 devices and 11 ports match |  |  | layout |
 | Phase margin, model agreement, sequencer rows | see the limits | not built |  |  |  |
 
-A whole-loop run that stops in ngspice is rerun once with a 1.9 ns maximum step and 1e12 Ohm from every node to ground, and both logs are kept (`doc/failures.rst`, 1.4).
+A whole-loop run that stops in ngspice is rerun once with a 1.9 ns maximum step and 1e11 Ohm from every node to ground, and both logs are kept (`doc/failures.rst`, 1.4 and 1.9).
 
 The drawn core is shown below (`layout/plot.py`), with the flying capacitors and reservoirs at the top and the rows of devices below them.
 
