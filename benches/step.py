@@ -127,10 +127,13 @@ LINE_RESIDUAL = 0.030
 # 0 and 85 C. Where the first pass of the settled run is still moving at its
 # end, it runs once more from the Cz that it ended at, with the same length
 # and drift test (at fast_hot and 0 C the table start lies 50 mV of vctrl low,
-# and a raise and a lowering boost step took up the whole first pass).
+# and a raise and a lowering boost step took up the whole first pass). A pass
+# runs to 14 us at most, because at fast_hot and 0 C the lowering step starts
+# near 11.5 us, and a pass that ended at 12 us took its Cz from the middle of
+# that step.
 def line_settled(vctrl):
     return (sources(1.0, 1.0, vctrl, "1.0", "0.1", "pwl(0 0 1n 0 2n 1.0)")
-            + settle.control("settled", 8e-6, 2e-6, 2, 4e-6, VECTORS, LINE_RESIDUAL))
+            + settle.control("settled", 8e-6, 2e-6, 3, 4e-6, VECTORS, LINE_RESIDUAL))
 
 
 def line_decks(corner, supply):
