@@ -127,13 +127,17 @@ LINE_RESIDUAL = 0.030
 # 0 and 85 C. Where the first pass of the settled run is still moving at its
 # end, it runs once more from the Cz that it ended at, with the same length
 # and drift test (at fast_hot and 0 C the table start lies 50 mV of vctrl low,
-# and a raise and a lowering boost step took up the whole first pass). A pass
-# runs to 14 us at most, because at fast_hot and 0 C the lowering step starts
-# near 11.5 us, and a pass that ended at 12 us took its Cz from the middle of
-# that step.
+# and a raise and a lowering boost step took up the whole first pass). The
+# second pass starts from Cz over the last 10 ns of the first: at fast_hot and
+# 0 C the first pass ends inside a lowering step, and a mean over its last
+# 0.2 us took a Cz that the step had already left, from which the second pass
+# was still moving at its end.
+RESTART_TAIL = 10e-9
+
+
 def line_settled(vctrl):
     return (sources(1.0, 1.0, vctrl, "1.0", "0.1", "pwl(0 0 1n 0 2n 1.0)")
-            + settle.control("settled", 8e-6, 2e-6, 3, 4e-6, VECTORS, LINE_RESIDUAL))
+            + settle.control("settled", 8e-6, 2e-6, 2, 4e-6, VECTORS, LINE_RESIDUAL))
 
 
 def line_decks(corner, supply):
@@ -151,7 +155,7 @@ def line_second_pass(header, netlist, directory):
     """Run the settled line deck once more where its first pass still moves; the first record is kept."""
     record = directory / "settled.txt"
     columns = measure.read_wrdata(record, post_step.NAMES)
-    start = settle.restart_point(columns["time"], columns["vcz"], 4e-6, limit=LINE_RESIDUAL)
+    start = settle.restart_point(columns["time"], columns["vcz"], 4e-6, tail=RESTART_TAIL, limit=LINE_RESIDUAL)
     if start is None:
         return
     record.rename(directory / "settled.first.txt")
