@@ -154,9 +154,47 @@ are judged at each crossing with the specification's limits. The crossings
 are those of tt, ss and ff transistors at 1.0 and 1.3 V and 0 and 85 C that
 the sign-off corners leave out, with typical passives, and ff_hot_low.
 
-Before the repair of Design failures 2.22, a hand-run deck of the bench
-(the bench's deck with more nodes saved) at ff, 1.3 V, 0 C gave 3.0348 to
-3.0924 V from 5 to 15 us after the entry, over the 3.09 V limit, and the
-bench itself at tt, 1.3 V, 0 C stopped in ngspice near the entry, in its
-run and its rerun, with no figure. Both are listed in signoff/pending.
+The table gives the mean output over the second microsecond after the
+output first enters the band, and the lowest and highest output from 5 to
+15 us after that entry, from ``make startup-crossings`` on the amplifier
+of Design failures 2.22 (commit ded4332). The runs at tt_high_hot,
+tt_low_hot and ff_hot_low ran before the rerun's shunt became 1e11 Ohm
+(Design failures 1.9) and were not rerun; the others ran with it. The
+later commits change only the line-step bench.
 
+================  ========  =========  =========  ==========================
+Crossing          Start-up  Lowest     Highest    Result
+================  ========  =========  =========  ==========================
+tt_low_cold       1.7857 V                        no start-up in 30 us
+tt_low_hot        2.0289 V                        no start-up in 30 us
+tt_high_cold      3.0443 V  2.9612 V   2.9992 V   met
+tt_high_hot       3.0588 V  2.9506 V   2.9898 V   met
+ss_low_hot        0.8175 V                        no start-up
+ss_high_cold      3.0472 V  2.9644 V   3.0023 V   met
+ss_high_hot       3.0601 V  2.9565 V   2.9958 V   met
+ff_low_cold                                       run and rerun stop
+ff_high_cold                                      run and rerun stop
+ff_hot_low        3.0097 V  2.9307 V   2.9885 V   met
+================  ========  =========  =========  ==========================
+
+At 1.0 V input the output does not enter the band within the bench's
+30 us at tt, 0 C (1.81 V at its peak, the flag never rises), tt, 85 C (the
+flag rises at 29.9 us, 2.06 V at its peak) or ss, 85 C (0.84 V at 12 us,
+ended by the bench's projection). This is the slow climb before the flag
+of Design failures 4.19, where vctrl is held at vref until the flag
+rises, and at
+tt, 85 C the former amplifier gave the same (2.0308 V, hand-run deck of the
+bench). At ff, 1.0 V, 0 C the bench's run and its rerun stopped in ngspice
+with 'timestep too small' at 25.7 and 27.3 us, before the output entered
+the band; the flag had risen at 25.4 us, and the output was at 2.45 V when
+the rerun stopped. At ff, 1.3 V, 0 C the bench's run and its rerun
+stopped in ngspice with 'timestep too small' at 13.5 and 17.6 us, after the entry at 12.8 us,
+so the row has no hold figures there; a hand-run deck of the bench with
+the same amplifier and the rerun's former 1e12 Ohm shunt ran
+through with 2.9590 to 2.9971 V. The cause of the stops is not analysed.
+All are listed in signoff/pending.
+
+Before the repair of Design failures 2.22, a hand-run deck of the bench
+at ff, 1.3 V, 0 C gave 3.0348 to 3.0924 V from 5 to 15 us after the entry,
+over the 3.09 V limit, and the bench itself at tt, 1.3 V, 0 C stopped in
+ngspice near the entry, in its run and its rerun, with no figure.

@@ -52,7 +52,7 @@ core extracted.
        vin to vhi. S6 is thick oxide after the second review (R3), driven
        from C2 itself, so its gate charge is not drawn from vout.
      - efficiency at every corner, with the charge per period printed
-     - 53.83, 53.35 and 53.46 % at typical, slow_cold and fast_hot on the
+     - 53.82, 53.49 and 53.45 % at typical, slow_cold and fast_hot on the
        extracted core; 4.67 pC per clk period from vout at typical. Met.
    * - DR4
      - fast_hot, 1.3 V, 1 mA: one packet moves 4.7 nF by 44 mV.
@@ -68,7 +68,7 @@ core extracted.
      - Dead-banded boost of 20 to 40 uA on the compensation capacitor, one
        step of about a decade of clock per event; zero at 7 kHz.
      - loadstep.settle_us at every corner; model phase margin (not built)
-     - 1.709 and 1.654 us at typical and fast_hot on the extracted core;
+     - 1.71 and 1.691 us at typical and fast_hot on the extracted core;
        slow_cold gives no figure (DR1). Open at slow_cold.
    * - DR6
      - 33 whole-loop runs at 10 minutes each exceed 30 minutes of CI.
@@ -76,15 +76,14 @@ core extracted.
      - Settled runs of 3 us; ngspice steps of 2 ns with the analog
        truncation tolerance kept (xtrtol); each deck prints its analysis time.
      - CI wall time of ``.ci/run``
-     - The clean-clone run of .ci/run took 3042 s of wall time on 8
-       cores, with up to four other simulations of this design running
-       beside it, and 15176 s of ngspice analysis time in the mpvd
-       configuration, more than alone. The run before the start-up bench
-       grew took 9923 s alone. Run alone, the start-up bench now takes
-       3157 s (1547, 583 and 1027 s at typical, slow_cold and fast_hot),
-       721 s more, and the fast_hot efficiency run adds its rerun (208 s),
-       so a run alone is near 3.3 core-hours with the core decks, over
-       the 3 core-hour budget. Open.
+     - The clean-clone run of .ci/run took 2577 s of wall time on 8
+       cores, with up to five other simulations of this design running
+       beside it for most of it, and 13254 s of ngspice analysis time in
+       the mpvd configuration (start-up 3982 s, load pulse 2225 s, load
+       step 1862 s, regulation 1765 s, line step 1643 s), more than alone.
+       Run alone, the start-up bench took 3157 s in an earlier session, so
+       a run alone is still over the 3 core-hour budget. Not run on 2
+       cores. Open.
    * - DR7
      - Start-up at slow_cold: a cross-coupled vhi selector sits near 0.4 V,
        so S2 and S7 never close and the output stalls.
@@ -93,14 +92,14 @@ core extracted.
        rises, then tied to vout; S2 self-starts through 200 kOhm to x1b; the
        loop preset is held until the flag rises.
      - startup at every corner; stress re-enable run
-     - The typical start-up reads 3.0433 V; slow_cold does not start
-       (0.665 V at 12 us, Design failures 4.19). Open.
+     - The typical start-up reads 3.0379 V; slow_cold does not start
+       (0.648 V at 12 us, Design failures 4.19). Open.
    * - DR8
      - fast_hot, 1 to 0.1 mA: S8's gate-source voltage reaches 3.30 to 3.41 V.
      - Serious
      - S8's gate swings vin to vhi.
      - stress.hv_peak_v
-     - The stress bench at fast_hot prints 3.639 V as its worst sg13_hv
+     - The stress bench at fast_hot prints 3.643 V as its worst sg13_hv
        figure, drain to source on S8 in the start-up (Design failures
        4.21); its gate-source peak is not printed. Open.
    * - DR9
@@ -112,8 +111,8 @@ core extracted.
      - stress scenarios; startup
      - At fast_hot the re-enable peaks at 3.127 V, over the 3.12 V that
        the plan allows in any transient, and the 1 to 0.1 mA step at
-       3.099 V; the fast_hot start-up reads 3.0679 V over the second
-       microsecond in the band, and 2.9332 to 2.9769 V from 5 to 15 us.
+       3.099 V; the fast_hot start-up reads 3.0723 V over the second
+       microsecond in the band, and 2.9537 to 2.9931 V from 5 to 15 us.
        Open.
 
 2 Second review
@@ -136,7 +135,7 @@ shortest simulation that shows it, or is held for the part that is not built.
      - The load-step bench runs a settled 1 mA record first, checks its drift
        (at most 10 mV over its last microsecond), and judges settling against
        its packet average (``benches/lib/post_step.py``).
-     - Built. 1.709 us at typical against the settled run's 3.004 V, on the
+     - Built. 1.71 us at typical against the settled run's 3.004 V, on the
        extracted core.
    * - R2
      - At fast_hot, a 1 to 0.1 mA step lets a plain boost hunt without end,
@@ -152,7 +151,7 @@ shortest simulation that shows it, or is held for the part that is not built.
        start-up.
      - S6 is sg13_hv with its well on x2t and a gate driven from C2.
      - S6 is sg13_hv. The stress bench prints only the worst device, S8
-       at 3.639 V (DR8), so S6's own peak is not printed. Open with DR8.
+       at 3.643 V (DR8), so S6's own peak is not printed. Open with DR8.
 
 3 Review of the first cut
 -------------------------
@@ -211,8 +210,8 @@ with its repair and the run that covers it. "Block bench" means a deck under
      - efficiency; extraction
      - Landed with 0.7 % plus edge, and replaced by extraction: the drawn
        core keeps Metal2 to Metal4 out from under the MIM arrays, and
-       efficiency at 1 mA and 1.1 V on the extracted core is 53.83 %,
-       53.35 % and 53.46 % (typical, slow_cold, fast_hot). Met.
+       efficiency at 1 mA and 1.1 V on the extracted core is 53.82 %,
+       53.49 % and 53.45 % (typical, slow_cold, fast_hot). Met.
    * - RV4
      - Wells of S3, S6 and S8 forward-biased by up to 1.5 V while they
        conduct.
@@ -235,9 +234,9 @@ with its repair and the run that covers it. "Block bench" means a deck under
        asked for, the timer charges only on a free side, and a boost stops
        when Cz nears a clamp tap. Clamps referenced to vref.
      - startup at every corner; stress
-     - Landed. On the extracted core the typical start-up reads 3.0433 V
-       over the second microsecond in the band and fast_hot 3.0679 V, and
-       slow_cold does not start: the output is at 0.665 V at 12 us (Design failures
+     - Landed. On the extracted core the typical start-up reads 3.0379 V
+       over the second microsecond in the band and fast_hot 3.0723 V, and
+       slow_cold does not start: the output is at 0.648 V at 12 us (Design failures
        4.19). Open at slow_cold.
    * - RV6
      - Settled benches reused typical initial conditions at every corner
@@ -294,16 +293,23 @@ with its repair and the run that covers it. "Block bench" means a deck under
      - Serious
      - A timer per direction, 0.15 us filters, wider turn-on ratios.
      - loadpulse
-     - Second step met (2.269, 2.294 us). Recovery open: 42.7 and 42.5 mV
+     - Second step met (2.27, 2.292 us). Recovery open: 42.8 and 42.5 mV
        above at 5 us (Design failures 2.20).
    * - BT1
      - fast_hot start-up, 0.5 mA: full boost steps took turns without end,
        2.8877 to 3.0810 V.
      - Serious
      - Each step charges the opposite timer; first lowering step at most
-       0.55.
+       0.4.
      - startup
-     - Met (2.9332 V lowest, fast_hot).
+     - Met (2.9537 V lowest, fast_hot).
+   * - BT2
+     - tt and ff, 1.3 V, 0 C start-up: a first lowering step of 0.55 left
+       the output 56 mV low, and the full raise after it reached 3.0924 V.
+     - Minor
+     - First lowering step at most 0.4.
+     - startup crossings
+     - Met where the output starts (Crossing runs 2.7).
 
 4 Runs
 ------

@@ -75,6 +75,17 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    settled run now runs once more from the Cz that its first pass ended
    at, with the same length and drift test, and keeps both records.
 
+   With the amplifier of 2.22 the first pass at fast_hot and 0 C ended
+   inside its lowering step, and the mean of Cz over its last 0.2 us
+   (0.5222 V) was a level that the step had already left: the second pass
+   was still moving at its end with 30.1 mV of output error to come
+   (clean-clone run of .ci/run). A first pass run on to 14 us took in the
+   whole step, and its second pass from 0.3647 V stopped at its first time
+   point in its run and its rerun (one-corner linestep run). The second
+   pass now starts from Cz over the last 10 ns of the first; from 0.4719 V
+   it held still at once (one-corner linestep run), and hand-run second
+   passes from 0.4685, 0.48 and 0.51 V did the same.
+
 1.8 Settled start lost its initial output
    With the amplifier of 2.21, the fast_hot efficiency run found no
    operating point by Newton, gmin or source stepping, and ngspice's
@@ -383,28 +394,36 @@ also stand in ``signoff/pending`` where a row of the specification sees them.
    band and no raise follows. The start-up bench also runs at the crossings
    of Crossing runs 2.7.
 
-   Attempts, each a hand-run start-up deck, figures from 5 to 15 us after
-   the entry:
+   Attempts, each a hand-run copy of the start-up bench's deck with more
+   nodes saved (most with the rerun's 1.9 ns step and a 1e12 Ohm shunt),
+   figures from 5 to 15 us after the entry:
 
    - The cross-charge stopped at 0.6 of the opposite timer's threshold by a
      comparator on each timer, so that an opposite step keeps at least 0.4:
      the lowering step came only after the peak, because the lowering side
      turns on about 30 mV above the band's centre and the pump keeps
-     climbing for about 1 us after a raise. tt, 1.3 V, 0 C 3.0970 V; ff,
+     climbing for about 1 us after a raise. tt, 1.3 V, 0 C 3.0970 V (that
+     record stopped 1.3 us before its end, after the peak); ff,
      1.3 V, 0 C 3.0957 V; ss, 1.3 V, 0 C 3.0953 V; typical 2.9476 to
      3.0794 V.
    - No cross-charge from a raise step onto the lowering timer: the steps
      took turns again, 2.9181 to 3.0930 V at tt, 1.3 V, 0 C, and 2.9125 V
      at the lowest at typical.
-   - The rest level at 0.6 (taken): see Crossing runs 2.7 for the bench's
-     figures.
+   - The rest level at 0.6 (taken): tt, 1.3 V, 0 C 2.9609 to 2.9991 V;
+     ff, 1.3 V, 0 C 2.9590 to 2.9971 V; ss, 1.3 V, 0 C 2.9642 to
+     3.0021 V; typical 2.9511 to 2.9877 V; fast_hot 2.9533 to 2.9932 V.
+     The bench's own figures at the crossings are in Crossing runs 2.7,
+     and at the sign-off corners in the README.
    - The rest level at 0.65: 2.9664 to 3.0027 V at tt, 1.3 V, 0 C; not run
      at the other points.
 
    Numerics: at tt, 1.3 V, 0 C the former design's bench run and its rerun
    both stopped in ngspice with 'timestep too small' near the entry (14.9
-   and 14.6 us), and so did two of the hand-run decks of the attempts. The
-   cause was not analysed.
+   and 14.6 us), and so did two of the hand-run decks of the attempts. With
+   the repair the bench runs through there, but at ff, 1.3 V, 0 C its run
+   and its rerun stopped at 13.5 and 17.6 us, after the entry at 12.8 us,
+   so that crossing has no bench figure (signoff/pending). The cause was
+   not analysed.
 
 3 VCO and converter
 -------------------

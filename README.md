@@ -35,27 +35,27 @@ The ports of `huia_top` are listed below.
 
 ## 3 Results
 
-Every figure below comes from the runs `signoff run signoff/mpvd.toml` (configuration mpvd) and `signoff run signoff/huia_core.toml` (configuration huia_core), in the run of `.ci/run` on a clean clone of this design (3042 s of wall time on 8 cores, with other simulations of this design running beside it), at the corner named. The load-step figures hold for a step from the settled state. A 0.1 to 1 mA step 5 us after en rises, with the output already up, does not settle within 5 us. huia_core (power stage, drivers, level shifters and non-overlap generator) is drawn by `layout/huia_core.tcl` and extracted, so every mpvd row runs on the merged extracted netlist of the core with the controller on its schematic (source "extracted core"). At typical every built row holds except the recovery after a 1 to 0.1 mA step, which is missed at every corner. At slow_cold the extracted core gives at most 0.893 mA into 3.0 V, so the 1 mA rows have no figure and the converter does not start; at fast_hot the output comes to rest inside the band after the start-up, but the power stage's S8 is over its rating in it. `signoff/pending` lists each miss with its reason, and `doc/failures.rst` gives the causes.
+Every figure below comes from the runs `signoff run signoff/mpvd.toml` (configuration mpvd) and `signoff run signoff/huia_core.toml` (configuration huia_core), in the run of `.ci/run` on a clean clone of this design (2577 s of wall time on 8 cores, with other simulations of this design running beside it for most of it), at the corner named. The load-step figures hold for a step from the settled state. A 0.1 to 1 mA step 5 us after en rises, with the output already up, does not settle within 5 us. huia_core (power stage, drivers, level shifters and non-overlap generator) is drawn by `layout/huia_core.tcl` and extracted, so every mpvd row runs on the merged extracted netlist of the core with the controller on its schematic (source "extracted core"). At typical every built row holds except the recovery after a 1 to 0.1 mA step, which is missed at every corner. At slow_cold the extracted core gives at most 0.893 mA into 3.0 V, so the 1 mA rows have no figure and the converter does not start. After the start-up the output comes to rest inside the band at typical and fast_hot, and at each crossing of tt, ss and ff transistors with 1.0 and 1.3 V and 0 and 85 C where the start-up bench gives a figure (`make startup-crossings`, `doc/crossings.rst` section 2.7). At 1.0 V input the output does not enter the band within the bench's 30 us at tt, 0 C, tt, 85 C and ss, 85 C, and at ff, 0 C (1.0 and 1.3 V) the bench's runs stop in ngspice. At fast_hot the power stage's S8 is over its rating in the start-up. `signoff/pending` lists each miss with its reason, and `doc/failures.rst` gives the causes.
 
 | Figure (bench) | Limit | typical | slow_cold | fast_hot | Source |
 |----------------|-------|---------|-----------|----------|--------|
-| Output at 1 mA after the load step (loadstep) | 2.91 to 3.09 V | 3.004 V | no figure, the run stops, missed | 2.9938 V | extracted core |
-| Droop, 0.1 to 1 mA (loadstep) | at most 300 mV | 107.2 mV | no figure, missed | 156.3 mV | extracted core |
-| Settling within 30 mV (loadstep) | at most 5 us | 1.709 us | no figure, missed | 1.654 us | extracted core |
-| Ripple at 1 mA (loadstep) | at most 50 mV | 23.26 mV | no figure, missed | 31.73 mV | extracted core |
-| Recovery within 30 mV after a 1 to 0.1 mA step from the settled 1 mA state (loadpulse) | at most 5 us | not within 5 us (42.7 mV above the 0.1 mA level at 5 us), missed | no figure, the run stops, missed | not within 5 us (42.5 mV above at 5 us), missed | extracted core |
-| Droop, 0.1 to 1 mA 5 us after that step (loadpulse) | at most 300 mV | 187 mV | no figure, missed | 221.6 mV | extracted core |
-| Settling within 30 mV after that step (loadpulse) | at most 5 us | 2.269 us | no figure, missed | 2.294 us | extracted core |
-| Start-up output at 0.5 mA, second microsecond in the band (startup) | 2.91 to 3.09 V | 3.0433 V | no start-up (0.665 V at 12 us), missed | 3.0679 V | extracted core |
-| Lowest output at 0.5 mA, 5 to 15 us after start-up enters the band (startup) | at least 2.91 V | 2.9785 V | no start-up, missed | 2.9332 V | extracted core |
-| Highest output at 0.5 mA, 5 to 15 us after start-up enters the band (startup) | at most 3.09 V | 3.0759 V | no start-up, missed | 2.9769 V | extracted core |
-| Output at 0.5 mA (regulation) | 2.91 to 3.09 V | 2.9994 V | 2.9976 V | 2.988 V | extracted core |
+| Output at 1 mA after the load step (loadstep) | 2.91 to 3.09 V | 3.004 V | no figure, the run stops, missed | 2.9935 V | extracted core |
+| Droop, 0.1 to 1 mA (loadstep) | at most 300 mV | 107.1 mV | no figure, missed | 156.3 mV | extracted core |
+| Settling within 30 mV (loadstep) | at most 5 us | 1.71 us | no figure, missed | 1.691 us | extracted core |
+| Ripple at 1 mA (loadstep) | at most 50 mV | 23.18 mV | no figure, missed | 31.79 mV | extracted core |
+| Recovery within 30 mV after a 1 to 0.1 mA step from the settled 1 mA state (loadpulse) | at most 5 us | not within 5 us (42.8 mV above the 0.1 mA level at 5 us), missed | no figure, not settled at the fall, missed | not within 5 us (42.5 mV above at 5 us), missed | extracted core |
+| Droop, 0.1 to 1 mA 5 us after that step (loadpulse) | at most 300 mV | 187.1 mV | no figure, missed | 221.9 mV | extracted core |
+| Settling within 30 mV after that step (loadpulse) | at most 5 us | 2.27 us | no figure, missed | 2.292 us | extracted core |
+| Start-up output at 0.5 mA, second microsecond in the band (startup) | 2.91 to 3.09 V | 3.0379 V | no start-up (0.648 V at 12 us), missed | 3.0723 V | extracted core |
+| Lowest output at 0.5 mA, 5 to 15 us after start-up enters the band (startup) | at least 2.91 V | 2.9511 V | no start-up, missed | 2.9537 V | extracted core |
+| Highest output at 0.5 mA, 5 to 15 us after start-up enters the band (startup) | at most 3.09 V | 2.9878 V | no start-up, missed | 2.9931 V | extracted core |
+| Output at 0.5 mA (regulation) | 2.91 to 3.09 V | 2.9995 V | 2.9977 V | 2.9879 V | extracted core |
 | Output at 0.5 mA, ten mismatch samples (regulation) | 2.91 to 3.09 V | ten samples 2.9625 to 3.0302 V |  |  | extracted core |
-| Efficiency at 1 mA, 1.1 V (efficiency) | at least 45 % | 53.83 % | 53.35 % | 53.46 % | extracted core |
+| Efficiency at 1 mA, 1.1 V (efficiency) | at least 45 % | 53.82 % | 53.49 % | 53.45 % | extracted core |
 | Line-step settling within 3 %, 0 C and 85 C (linestep) | at most 5 us | 0 us | 0 us | 0 us | extracted core |
-| Controller current at 0.1 mA (quiescent) | at most 200 uA | 48.61 uA |  |  | extracted core |
-| Peak voltage on an sg13_hv device (stress) | at most 3.3 V |  |  | 3.639 V, missed | extracted core |
-| Peak voltage on an sg13_lv device (stress) | at most 1.65 V |  |  | 1.563 V | extracted core |
+| Controller current at 0.1 mA (quiescent) | at most 200 uA | 48.63 uA |  |  | extracted core |
+| Peak voltage on an sg13_hv device (stress) | at most 3.3 V |  |  | 3.643 V, missed | extracted core |
+| Peak voltage on an sg13_lv device (stress) | at most 1.65 V |  |  | 1.565 V | extracted core |
 | Largest source or drain junction forward bias, design target (stress) | at most 0.3 V |  |  | 1.578 V, missed | extracted core |
 | Bias unit 50 us after a 1 ms ramp, over that after a 1 us ramp (biasstart) | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | schematic (bias alone) |
 | Core net current into 3.0 V, best over the clock range (huia_core, core) | at least 1.0 mA | 2.476 mA | 0.893 mA, missed | 3.395 mA | extracted core |
