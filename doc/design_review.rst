@@ -81,9 +81,10 @@ core extracted.
        beside it for most of it, and 13254 s of ngspice analysis time in
        the mpvd configuration (start-up 3982 s, load pulse 2225 s, load
        step 1862 s, regulation 1765 s, line step 1643 s), more than alone.
-       Run alone, the start-up bench took 3157 s in an earlier session, so
-       a run alone is still over the 3 core-hour budget. Not run on 2
-       cores. Open.
+       Run alone, the configuration took about 3.3 core-hours before the
+       change of Design failures 2.22 (the start-up bench alone 3157 s),
+       over the 3 core-hour budget, and it has not been run alone since.
+       Not run on 2 cores. Open.
    * - DR7
      - Start-up at slow_cold: a cross-coupled vhi selector sits near 0.4 V,
        so S2 and S7 never close and the output stalls.
@@ -309,7 +310,7 @@ with its repair and the run that covers it. "Block bench" means a deck under
      - Minor
      - First lowering step at most 0.4.
      - startup crossings
-     - Met where the output starts (Crossing runs 2.7).
+     - Met at every crossing that gives a figure (Crossing runs 2.7).
 
 4 Runs
 ------
