@@ -285,3 +285,14 @@ def test_missing_or_garbled_corner_fails(monkeypatch):
 def test_control_defines_its_vectors_before_writing():
     text = settle.control("run", 3e-6, 1e-6, 2, 1e-6, ["v(a)", "pin_w"], lets=["pin_w = v(a) * 2"])
     assert text.index("let pin_w = v(a) * 2\n") < text.index("wrdata run.txt v(a) pin_w")
+
+
+def test_restart_point_with_a_short_tail_is_where_a_step_has_reached():
+    # a lowering step still under way at the end of the record, as the line
+    # bench's first pass at fast_hot and 0 C: with a 10 ns tail the start is
+    # where the ramp has reached, not the 0.2 us mean that lags behind it
+    time = np.linspace(0.0, 4e-6, 40001)
+    vcz = np.where(time < 3.8e-6, 0.54, 0.54 - 3e5 * (time - 3.8e-6))
+    short = settle.restart_point(time, vcz, 2e-6, tail=10e-9)
+    assert short == pytest.approx(0.54 - 3e5 * (0.2e-6 - 5e-9), abs=1e-5)
+    assert short < settle.restart_point(time, vcz, 2e-6) - 0.02
