@@ -62,7 +62,7 @@ block: $(RUN)/.spiceinit
 # ------------------------------------------------------------------------------
 STEP_RUN := build/signoff/mpvd.sim.loadstep/spec/loadstep/typical
 
-loadstep: rtl
+loadstep: rtl layout
 	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet matplotlib
 	signoff sim signoff/mpvd.toml loadstep --corner typical --samples 0
 	python3 benches/lib/plot_step.py $(STEP_RUN)/step.txt doc/loadstep_typical.png
